@@ -1,0 +1,48 @@
+# Build every layout and netlist from source, then test and sign off.
+PYTHON_EXE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all install build test pytest signoff pending print-configs clean
+
+all: build
+
+install: $(VENV)/installed
+
+# klayout.db comes from $(PYTHON_EXE), so the venv sees its site packages.
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module; set PYTHON_EXE"; exit 1; }
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
+	touch $@
+
+build: install
+	$(PYTHON) -m moonlit.build --out build
+
+# pytest's exit 5 means that no test ran, which is a failure here.
+pytest: build
+	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: build
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build
+
+print-configs:
+	@for config in $(CONFIGS); do echo $$config; done

@@ -1,0 +1,34 @@
+"""Builds every signed-off cell into build/gds/CELL.gds and build/netlist/CELL.spice."""
+
+import argparse
+from pathlib import Path
+
+from moonlit.primitives.resistor_array import resistor_array
+
+
+def cells():
+    return [
+        resistor_array(units=16, width=0.69, length=2.9, dummies=1, connection="string",
+                       name="res_string_16_l2p9"),
+        resistor_array(units=8, width=0.69, length=5.8, dummies=2, connection="string",
+                       name="res_string_8_l5p8"),
+        resistor_array(units=4, width=0.69, length=2.9, dummies=1, connection="independent",
+                       name="res_units_4_l2p9"),
+        resistor_array(units=4, width=1.41, length=5.8, dummies=1, connection="independent",
+                       name="res_units_4_w1p41_l5p8"),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", help="build folder")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    for cell in cells():
+        cell.write_gds(out / "gds" / f"{cell.name}.gds")
+        cell.write_spice(out / "netlist" / f"{cell.name}.spice")
+        print(f"built {cell.name}")
+
+
+if __name__ == "__main__":
+    main()

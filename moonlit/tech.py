@@ -1,0 +1,105 @@
+"""sky130A layers, grid and the periphery rule values the generators use.
+
+Each rule value carries the name it has in the kit's periphery rules, so drawing
+code reads as the rule it keeps. Lengths are in um; `nm()` turns them into the
+1 nm database units of every layout we write.
+"""
+
+KIT = "sky130A"
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "pwell": (64, 44),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "li_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+}
+
+RULES = {
+    # diffusion and tap
+    "difftap.1": 0.15,    # min tap width
+    "difftap.3": 0.27,    # min diff and tap spacing
+    "psd.1": 0.38,        # min psdm width
+    "psd.2": 0.38,        # min psdm spacing
+    "psd.5a": 0.125,      # psdm enclosure of tap
+    # poly
+    "poly.1a": 0.15,
+    "poly.2": 0.21,
+    "poly.9": 0.48,       # poly resistor to diff or unrelated poly
+    # licon
+    "licon.1": 0.17,      # square contact size
+    "licon.1b": 0.19,     # poly resistor contact width
+    "licon.1c": 2.0,      # poly resistor contact length
+    "licon.2": 0.17,
+    "licon.5a": 0.04,     # diff enclosure
+    "licon.7": 0.12,      # tap enclosure in one direction
+    "licon.8a": 0.08,     # poly enclosure in one direction
+    # li1
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,         # li enclosure of licon on two adjacent edges
+    "li.6": 0.0561,       # min area, um2
+    # mcon
+    "ct.1": 0.17,
+    "ct.2": 0.19,
+    # met1
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,
+    "m1.5": 0.06,         # enclosure of mcon on two adjacent edges
+    "m1.6": 0.083,        # min area, um2
+    # implants over poly resistors
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "urpm.1a": 1.27,
+    "urpm.2": 0.84,
+    "rpm.3": 0.2,         # urpm enclosure of the resistor poly
+    "npc.res": 0.095,     # npc enclosure of the resistor poly, as Magic writes it
+    "psd.res": 0.11,      # psdm enclosure of the resistor poly, as Magic writes it
+    "res.head": 2.08,     # head poly beyond poly_res; with the 0.08 of licon.8a it keeps licon.1c + li.5 = 2.16
+}
+
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+XHIGH_PO_MIN_LENGTH = 0.5
+
+
+def nm(value):
+    """A length in um as integer nm; refuses a value off the 5 nm grid."""
+    scaled = round(value / DBU)
+    if abs(scaled - value / DBU) > 1e-6 or scaled % round(GRID / DBU):
+        raise ValueError(f"{value} um is off the {GRID} um grid")
+    return scaled
+
+
+def on_grid(value):
+    scaled = value / GRID
+    return abs(scaled - round(scaled)) < 1e-6
+
+
+def rule(name):
+    return RULES[name]
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit {kit!r} is not known here; only {KIT!r} is")
