@@ -2,7 +2,7 @@
 
 A generator fills both halves in the same call, so the layout and the netlist of
 a primitive cannot drift apart. Writers refuse to write a cell that is
-inconsistent (a port with no label, a device with no size).
+inconsistent (a port placed twice, a device listed twice, no port at all).
 """
 
 from pathlib import Path

@@ -49,6 +49,7 @@ def band(width, length):
 
 def unit_sigma(width, length):
     """Relative sigma of one unit from its body and head mismatch."""
+    _check(width, length)
     body_part = BODY_MISMATCH / math.sqrt(width * length) * body(width, length)
     head_part = HEAD_MISMATCH / math.sqrt(width) * head(width) * math.sqrt(2)
     return math.hypot(body_part, head_part) / unit(width, length)
