@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from moonlit.primitives import mos
 from moonlit.primitives.resistor_array import resistor_array
 
 
@@ -16,6 +17,10 @@ def cells():
                        name="res_units_4_l2p9"),
         resistor_array(units=4, width=1.41, length=5.8, dummies=1, connection="independent",
                        name="res_units_4_w1p41_l5p8"),
+        mos.nfet(w=0.42, l=0.15, name="nfet_w0p42_l0p15"),
+        mos.nfet(w=2.0, l=0.5, fingers=4, gate="bottom", name="nfet_w2_l0p5_f4"),
+        mos.pfet(w=0.84, l=0.15, name="pfet_w0p84_l0p15"),
+        mos.pfet(w=4.0, l=1.0, fingers=3, name="pfet_w4_l1_f3"),
     ]
 
 

@@ -7,7 +7,7 @@ psdm and urpm over the poly. Magic then reports l as the poly_res length, which
 is the l of the model and of our netlist.
 """
 
-from moonlit import draw, tech
+from moonlit import bins, draw, tech
 
 RES_MODEL = "sky130_fd_pr__res_xhigh_po"
 
@@ -79,3 +79,144 @@ def res_implants(cell, x0, y0, x1, y1):
     grow_x = max(urpm, draw.snap((tech.rule("urpm.1a") - (x1 - x0)) / 2 + tech.GRID))
     grow_y = max(urpm, draw.snap((tech.rule("urpm.1a") - (y1 - y0)) / 2 + tech.GRID))
     draw.rect(cell, "urpm", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+
+
+# MOS devices
+
+MOS_MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+CONTACT_TO_GATE = 0.06
+SD_LENGTH = tech.rule("licon.1") + 2 * CONTACT_TO_GATE
+GATE_GAP = 0.2
+BAR_HEIGHT = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
+METAL_SD = tech.rule("ct.1") + 2 * tech.rule("m1.4")
+STRAP = 0.3
+STRAP_GAP = 0.25
+
+
+class Mos:
+    """Where a drawn MOS device's terminals and shapes lie, in um."""
+
+    def __init__(self, kind, width, length, fingers, diff, gate, source, drain):
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.diff = diff
+        self.gate = gate
+        self.source = source
+        self.drain = drain
+
+
+def check_mos_size(kind, width, length, fingers):
+    if kind not in MOS_MODELS:
+        raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be an integer of 1 or more, not {fingers!r}")
+    for name, value in (("w", width), ("l", length)):
+        if not tech.on_grid(value):
+            raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
+    model = MOS_MODELS[kind]
+    lmin, lmax, wmin, wmax = bins.limits(model)
+    if length < lmin - 1e-9:
+        raise ValueError(f"l {length} um is below the kit minimum of {lmin} um for {model}")
+    if width < wmin - 1e-9:
+        raise ValueError(f"w {width} um is below the kit minimum of {wmin} um for {model}")
+    if not bins.has_bin(model, width, length):
+        raise ValueError(f"w {width} um, l {length} um has no model bin of {model} "
+                         f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um)")
+
+
+def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", "S", "B"), prefix="M"):
+    """Draws an nfet_01v8 or pfet_01v8 with `fingers` gates of `length` on a diffusion of
+    `width`, its lower left diffusion corner at (x, y). Sources are the even diffusion
+    columns, strapped on met1 on the side away from the gate bar; drains are the odd
+    ones, strapped beyond the gate bar, whose poly is joined on li1 and brought out on
+    a met1 pad at its left end. Wells and rings are the caller's."""
+    check_mos_size(kind, width, length, fingers)
+    if gate not in ("top", "bottom"):
+        raise ValueError(f"gate must be top or bottom, not {gate!r}")
+    drain_net, gate_net, source_net, body_net = nets
+
+    def place(x0, y0, x1, y1):
+        if gate == "bottom":
+            y0, y1 = width - y1, width - y0
+        return (x + x0, y + y0, x + x1, y + y1)
+
+    def put(layer, x0, y0, x1, y1):
+        box = place(x0, y0, x1, y1)
+        draw.rect(cell, layer, *box)
+        return box
+
+    pitch = length + SD_LENGTH
+    diff_length = fingers * pitch + SD_LENGTH
+    diff = put("diff", 0, 0, diff_length, width)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    enclosure = tech.rule("nsd.5a")
+    put(implant, -enclosure, -enclosure, diff_length + enclosure, width + enclosure)
+
+    # gates and the poly bar
+    bar_bottom = width + GATE_GAP
+    bar_top = bar_bottom + BAR_HEIGHT
+    pad = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
+    pad_left = -STRAP_GAP - pad
+    for finger in range(fingers):
+        left = SD_LENGTH + finger * pitch
+        put("poly", left, -tech.rule("poly.8"), left + length, bar_top)
+    put("poly", pad_left, bar_bottom, SD_LENGTH + (fingers - 1) * pitch + length, bar_top)
+    cut_bottom = bar_bottom + tech.rule("licon.8a")
+    cut_top = cut_bottom + tech.rule("licon.1")
+    bar_cuts = draw.centres(pad_left + tech.rule("licon.8a"),
+                            SD_LENGTH + (fingers - 1) * pitch + length - tech.rule("licon.8a"),
+                            tech.rule("licon.1"), tech.rule("licon.2"))
+    half = tech.rule("licon.1") / 2
+    for centre in bar_cuts:
+        put("licon", centre - half, cut_bottom, centre + half, cut_top)
+    npc = tech.rule("licon.npc")
+    put("npc", bar_cuts[0] - half - npc, cut_bottom - npc, bar_cuts[-1] + half + npc, cut_top + npc)
+    li_right = bar_cuts[-1] + half + tech.rule("li.5")
+    put("li", pad_left, cut_bottom, li_right, cut_top)
+    mcon_left = pad_left + tech.rule("licon.8a")
+    put("mcon", mcon_left, cut_bottom, mcon_left + tech.rule("ct.1"), cut_top)
+    enclosure = tech.rule("m1.5")
+    gate_box = put("met1", mcon_left - enclosure, cut_bottom - enclosure,
+                   mcon_left + tech.rule("ct.1") + enclosure, cut_top + enclosure)
+
+    # source and drain columns
+    column_bottom = tech.rule("licon.5c")
+    column_top = width - tech.rule("licon.5c")
+    source_bottom = -STRAP_GAP - STRAP
+    drain_bottom = cut_top + tech.rule("m1.5") + STRAP_GAP
+    column_boxes = []
+    for column in range(fingers + 1):
+        left = column * pitch + CONTACT_TO_GATE
+        right = left + tech.rule("licon.1")
+        cuts = draw.centres(column_bottom, column_top, tech.rule("licon.1"), tech.rule("licon.2"))
+        for centre in cuts:
+            put("licon", left, centre - half, right, centre + half)
+        li_bottom = cuts[0] - half - tech.rule("li.5")
+        li_top = cuts[-1] + half + tech.rule("li.5")
+        put("li", left, li_bottom, right, li_top)
+        mcons = draw.centres(li_bottom, li_top, tech.rule("ct.1"), tech.rule("ct.2"))
+        for centre in mcons:
+            put("mcon", left, centre - half, right, centre + half)
+        metal_left = left - tech.rule("m1.4")
+        metal_right = right + tech.rule("m1.4")
+        metal_bottom = mcons[0] - half - tech.rule("m1.5")
+        metal_top = mcons[-1] + half + tech.rule("m1.5")
+        if column % 2 == 0:
+            put("met1", metal_left, source_bottom, metal_right, metal_top)
+        else:
+            put("met1", metal_left, metal_bottom, metal_right, drain_bottom + STRAP)
+        column_boxes.append((metal_left, metal_right))
+
+    sources = column_boxes[0::2]
+    source_box = put("met1", sources[0][0], source_bottom, sources[-1][1], source_bottom + STRAP)
+    drains = column_boxes[1::2]
+    drain_box = put("met1", drains[0][0], drain_bottom, drains[-1][1], drain_bottom + STRAP)
+
+    model = MOS_MODELS[kind]
+    for finger in range(fingers):
+        cell.add_device(f"X{prefix}_{finger + 1}" if fingers > 1 else f"X{prefix}",
+                        (drain_net, gate_net, source_net, body_net), model, w=width, l=length)
+
+    return Mos(kind, width, length, fingers, diff, gate_box, source_box, drain_box)

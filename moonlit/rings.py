@@ -1,6 +1,8 @@
 """Closed guard rings drawn around a box: tap with its implant, licon, li1, mcon and met1,
 contacted along the whole length of every side."""
 
+import math
+
 from moonlit import draw, tech
 
 TAP_WIDTH = tech.rule("licon.1") + 2 * tech.rule("licon.7")
@@ -44,6 +46,24 @@ def ptap_ring(cell, x0, y0, x1, y1, port="VSS"):
     return _tap_ring(cell, x0, y0, x1, y1, "psdm", port)
 
 
+def nwell_ring(cell, x0, y0, x1, y1, port="VDD"):
+    """An n-well over the box and a closed n-tap ring just inside the well's edge,
+    the tap's inner edge on the box (um); its met1 is labelled `port`, the well net."""
+    ring = _tap_ring(cell, x0, y0, x1, y1, "nsdm", port)
+    enclosure = tech.rule("difftap.10")
+    draw.rect(cell, "nwell", ring.outer[0] - enclosure, ring.outer[1] - enclosure,
+              ring.outer[2] + enclosure, ring.outer[3] + enclosure)
+    return ring
+
+
+def around(cell, clearance):
+    """The box (um) of everything drawn in `cell` so far, grown by `clearance` and put on the grid."""
+    left, bottom, right, top = cell.bbox_um()
+    step = tech.GRID
+    return (math.floor((left - clearance) / step + 1e-9) * step, math.floor((bottom - clearance) / step + 1e-9) * step,
+            math.ceil((right + clearance) / step - 1e-9) * step, math.ceil((top + clearance) / step - 1e-9) * step)
+
+
 def _tap_ring(cell, x0, y0, x1, y1, implant, port):
     for value in (x0, y0, x1, y1):
         if not tech.on_grid(value):
@@ -54,8 +74,8 @@ def _tap_ring(cell, x0, y0, x1, y1, implant, port):
     for side in _sides(x0, y0, x1, y1, width):
         draw.rect(cell, "tap", *side)
     enclosure = tech.rule("psd.5a")
-    draw.rect(cell, implant, x0 - width - enclosure, y0 - width - enclosure,
-              x1 + width + enclosure, y1 + width + enclosure)
+    for side in _sides(x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure, width + 2 * enclosure):
+        draw.rect(cell, implant, *side)
 
     inset = (width - METAL_WIDTH) / 2
     metal = (x0 - width + inset, y0 - width + inset, x1 + width - inset, y1 + width - inset)

@@ -42,9 +42,18 @@ RULES = {
     "psd.1": 0.38,        # min psdm width
     "psd.2": 0.38,        # min psdm spacing
     "psd.5a": 0.125,      # psdm enclosure of tap
+    "difftap.8": 0.18,    # nwell enclosure of p diff
+    "difftap.9": 0.34,    # n diff to nwell spacing
+    "difftap.10": 0.18,   # nwell enclosure of n tap
+    "nsd.5a": 0.125,      # nsdm enclosure of diff
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
     # poly
     "poly.1a": 0.15,
     "poly.2": 0.21,
+    "poly.4": 0.075,      # poly to diff spacing
+    "poly.7": 0.25,       # diff extension beyond the gate
+    "poly.8": 0.13,       # poly extension beyond diff
     "poly.9": 0.48,       # poly resistor to diff or unrelated poly
     # licon
     "licon.1": 0.17,      # square contact size
@@ -53,7 +62,11 @@ RULES = {
     "licon.2": 0.17,
     "licon.5a": 0.04,     # diff enclosure
     "licon.7": 0.12,      # tap enclosure in one direction
+    "licon.5c": 0.06,     # diff enclosure in one direction
     "licon.8a": 0.08,     # poly enclosure in one direction
+    "licon.11": 0.055,    # diff licon to gate
+    "licon.14": 0.19,     # poly licon to diff
+    "licon.npc": 0.1,     # npc enclosure of poly licon
     # li1
     "li.1": 0.17,
     "li.3": 0.17,

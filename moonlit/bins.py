@@ -1,0 +1,64 @@
+"""Model bins of nfet_01v8 and pfet_01v8, read from the kit's continuous models.
+
+ngspice picks a BSIM4 bin by l and w of the instance (each finger is its own
+instance here), and stops with "could not find a valid modelname" where no bin
+holds the size. We read the bins from the kit rather than copy them, so a size
+is refused exactly where ngspice would refuse it.
+"""
+
+import functools
+import os
+import re
+from pathlib import Path
+
+MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+
+
+def model_file():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; it must hold sky130A")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no kit model file at {path}")
+    return path
+
+
+@functools.lru_cache(maxsize=None)
+def bins(model):
+    """(lmin, lmax, wmin, wmax) in um for every bin of `model`."""
+    if model not in MODELS:
+        raise ValueError(f"no bins are read for {model}")
+    text = model_file().read_text()
+    start = re.search(rf"^\.subckt\s+{model}\s", text, re.MULTILINE)
+    if not start:
+        raise RuntimeError(f"{model} is not in {model_file()}")
+    end = text.find(".ends", start.end())
+    body = text[start.end():end]
+    found = []
+    for block in re.split(r"^\.model\s+", body, flags=re.MULTILINE)[1:]:
+        values = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            match = re.search(rf"\b{key}\s*=\s*([-+\d.eE]+)", block)
+            if not match:
+                raise RuntimeError(f"a bin of {model} has no {key}")
+            values[key] = float(match.group(1)) * 1e6
+        found.append((values["lmin"], values["lmax"], values["wmin"], values["wmax"]))
+    if not found:
+        raise RuntimeError(f"no bins found for {model}")
+    return tuple(found)
+
+
+def has_bin(model, width, length):
+    """True where a bin holds the size. ngspice takes both ends of a bin (l = 20.2 um
+    runs, 20.205 um does not), so the test is inclusive."""
+    tolerance = 1e-6
+    return any(lmin - tolerance <= length <= lmax + tolerance and wmin - tolerance <= width <= wmax + tolerance
+               for lmin, lmax, wmin, wmax in bins(model))
+
+
+def limits(model):
+    """The least and greatest l and w over all bins, in um, for error messages."""
+    every = bins(model)
+    return (min(b[0] for b in every), max(b[1] for b in every),
+            min(b[2] for b in every), max(b[3] for b in every))
