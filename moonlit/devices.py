@@ -1,4 +1,4 @@
-"""Device drawings of our own: the res_xhigh_po unit.
+"""Device drawings of our own: the res_xhigh_po unit, nfet_01v8 and pfet_01v8.
 
 The unit is drawn the way Magic's sky130A technology reads a 2 kohm/sq poly
 resistor from GDS: poly under poly_res for the body, a head of res.head poly at
@@ -91,12 +91,13 @@ BAR_HEIGHT = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
 METAL_SD = tech.rule("ct.1") + 2 * tech.rule("m1.4")
 STRAP = 0.3
 STRAP_GAP = 0.25
+PAD_EXTRA = 0.1
 
 
 class Mos:
     """Where a drawn MOS device's terminals and shapes lie, in um."""
 
-    def __init__(self, kind, width, length, fingers, diff, gate, source, drain):
+    def __init__(self, kind, width, length, fingers, diff, gate, source, drain, extent):
         self.kind = kind
         self.width = width
         self.length = length
@@ -105,6 +106,7 @@ class Mos:
         self.gate = gate
         self.source = source
         self.drain = drain
+        self.extent = extent
 
 
 def check_mos_size(kind, width, length, fingers):
@@ -142,9 +144,12 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
             y0, y1 = width - y1, width - y0
         return (x + x0, y + y0, x + x1, y + y1)
 
+    drawn = []
+
     def put(layer, x0, y0, x1, y1):
         box = place(x0, y0, x1, y1)
         draw.rect(cell, layer, *box)
+        drawn.append(box)
         return box
 
     pitch = length + SD_LENGTH
@@ -158,7 +163,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     bar_bottom = width + GATE_GAP
     bar_top = bar_bottom + BAR_HEIGHT
     pad = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
-    pad_left = -STRAP_GAP - pad
+    pad_left = -STRAP_GAP - pad - PAD_EXTRA
     for finger in range(fingers):
         left = SD_LENGTH + finger * pitch
         put("poly", left, -tech.rule("poly.8"), left + length, bar_top)
@@ -178,7 +183,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     mcon_left = pad_left + tech.rule("licon.8a")
     put("mcon", mcon_left, cut_bottom, mcon_left + tech.rule("ct.1"), cut_top)
     enclosure = tech.rule("m1.5")
-    gate_box = put("met1", mcon_left - enclosure, cut_bottom - enclosure,
+    gate_box = put("met1", mcon_left - enclosure - PAD_EXTRA, cut_bottom - enclosure,
                    mcon_left + tech.rule("ct.1") + enclosure, cut_top + enclosure)
 
     # source and drain columns
@@ -219,4 +224,5 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
         cell.add_device(f"X{prefix}_{finger + 1}" if fingers > 1 else f"X{prefix}",
                         (drain_net, gate_net, source_net, body_net), model, w=width, l=length)
 
-    return Mos(kind, width, length, fingers, diff, gate_box, source_box, drain_box)
+    extent = (min(b[0] for b in drawn), min(b[1] for b in drawn), max(b[2] for b in drawn), max(b[3] for b in drawn))
+    return Mos(kind, width, length, fingers, diff, gate_box, source_box, drain_box, extent)

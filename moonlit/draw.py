@@ -73,3 +73,12 @@ def strap(cell, layer, x0, y0, x1, y1, width):
     if x0 == x1:
         return rect(cell, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
     raise ValueError("a strap runs horizontally or vertically")
+
+
+def via(cell, x, y):
+    """A via1 centred at (x, y) with met1 and met2 landings that keep via.5a and m2.5 all round."""
+    half = tech.rule("via.1a") / 2
+    rect(cell, "via", x - half, y - half, x + half, y + half)
+    land = half + max(tech.rule("via.5a"), tech.rule("m2.5"))
+    rect(cell, "met1", x - land, y - land, x + land, y + land)
+    rect(cell, "met2", x - land, y - land, x + land, y + land)

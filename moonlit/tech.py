@@ -81,6 +81,14 @@ RULES = {
     "m1.4": 0.03,
     "m1.5": 0.06,         # enclosure of mcon on two adjacent edges
     "m1.6": 0.083,        # min area, um2
+    # via and met2
+    "via.1a": 0.15,
+    "via.4a": 0.055,      # met1 enclosure of via
+    "via.5a": 0.085,      # met1 enclosure of via on two adjacent edges
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,        # met2 enclosure of via
+    "m2.5": 0.085,        # met2 enclosure of via on two adjacent edges
     # implants over poly resistors
     "npc.1": 0.27,
     "npc.2": 0.27,
