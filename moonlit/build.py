@@ -22,8 +22,8 @@ def cells():
         mos.nfet(w=2.0, l=0.5, fingers=4, gate="bottom", name="nfet_w2_l0p5_f4"),
         mos.pfet(w=0.84, l=0.15, name="pfet_w0p84_l0p15"),
         mos.pfet(w=4.0, l=1.0, fingers=3, name="pfet_w4_l1_f3"),
-        tgate(wn=0.84, wp=0.84, l=0.15, name="tgate_mux"),
-        tgate(wn=0.84, wp=1.68, l=0.15, inverter=True, name="tgate_mux_inv"),
+        tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, name="tgate_mux"),
+        tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, inverter=True, name="tgate_mux_inv"),
     ]
 
 

@@ -1,0 +1,114 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from moonlit.primitives.tgate import tgate
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SIZES = dict(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2)
+
+
+def library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"no model library at {path}"
+    return path
+
+
+def ron(run, body, vin):
+    """On-resistance in ohm at one input voltage, 10 mV across the gate, tt, 27 C, 1.8 V."""
+    run.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "spiceinit", run / ".spiceinit")
+    (run / "run.spice").write_text(f"""* tgate on-resistance at one point
+.lib {library()} tt
+.temp 27
+vvdd vdd 0 1.8
+vin in 0 {vin}
+vsense out held 0
+eout held offset in 0 1
+voffset offset 0 -0.01
+{body}
+.control
+op
+let r = 0.01 / abs(i(vsense))
+echo "ron_ohm = $&r"
+.endc
+.end
+""")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    result = subprocess.run([ngspice, "-b", "run.spice"], cwd=run, capture_output=True, text=True)
+    found = re.search(r"^ron_ohm = (\S+)", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
+    return float(found.group(1))
+
+
+def devices_alone(kinds):
+    lines = []
+    for kind in kinds:
+        for finger in (1, 2):
+            if kind == "nfet":
+                lines.append(f"XN{finger} out vdd in 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15")
+            else:
+                lines.append(f"XP{finger} out 0 in vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15")
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """The Magic extraction of the built tgate_mux, as signoff makes it for its benches."""
+    gds = ROOT / "build" / "gds" / "tgate_mux.gds"
+    assert gds.is_file(), f"{gds} is missing; run make first"
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    result = subprocess.run([signoff, "extract", "signoff/primitives.toml", "tgate_mux"], cwd=ROOT,
+                            capture_output=True, text=True)
+    netlist = ROOT / "build" / "extracted" / "tgate_mux.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
+    return netlist.read_text()
+
+
+@pytest.mark.parametrize("vin", [0.45, 1.35])
+def test_extracted_ron_matches_devices_alone(tmp_path, extracted, vin):
+    layout = ron(tmp_path / "layout", extracted + "\nxdut in out vdd 0 vdd 0 tgate_mux", vin)
+    alone = ron(tmp_path / "alone", devices_alone(("nfet", "pfet")), vin)
+    assert layout == pytest.approx(alone, rel=0.02)
+
+
+def test_nfet_carries_low_inputs_and_pfet_high_ones(tmp_path, extracted):
+    both = ron(tmp_path / "both", extracted + "\nxdut in out vdd 0 vdd 0 tgate_mux", 0.45)
+    nfet = ron(tmp_path / "nfet", devices_alone(("nfet",)), 0.45)
+    pfet = ron(tmp_path / "pfet", devices_alone(("pfet",)), 0.45)
+    assert nfet < 0.5 * pfet
+    assert both < 1.05 * nfet
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (dict(inverter="yes"), "inverter"),
+    (dict(wn=0.415), "w"),
+    (dict(l=0.145), "l"),
+    (dict(fingers_p=0), "fingers"),
+    (dict(inverter=True, inverter_wn=0.415), "w"),
+    (dict(kit="nokit"), "kit"),
+])
+def test_bad_arguments_are_refused(arguments, named):
+    with pytest.raises(ValueError, match=named):
+        tgate(**{**SIZES, **arguments})
+
+
+def test_ports_and_devices(tmp_path):
+    plain = tgate(**SIZES)
+    assert [port.name for port in plain.ports] == ["in", "out", "en", "en_b", "VDD", "VSS"]
+    assert len(plain.devices) == 4
+    with_inverter = tgate(**SIZES, inverter=True)
+    assert [port.name for port in with_inverter.ports] == ["in", "out", "en", "VDD", "VSS"]
+    nets = {device[0]: device[1] for device in with_inverter.devices}
+    assert nets["XMNI"] == ("en_b", "en", "VSS", "VSS")
+    assert nets["XMPI"] == ("en_b", "en", "VDD", "VDD")
