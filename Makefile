@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test pytest signoff pending print-configs clean
+.PHONY: all install build test pytest check-rings signoff pending print-configs clean
 
 all: build
 
@@ -25,6 +25,10 @@ pytest: build
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
 
+# Every device of every built layout in a closed ring of its own.
+check-rings: build
+	$(PYTHON) -m moonlit.ringcheck build/gds/*.gds
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -37,6 +41,7 @@ pending:
 test: build
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
