@@ -79,12 +79,15 @@ and each of them is marked with the step that builds it.
      - Every hole of the merged tap shape of one type counts as a ring. Each
        device must lie in the innermost hole of its type that contains it,
        with the ring's inner edge within a set distance of the device group.
-     - Ring check tests, not built yet (step 3). An outer ring with its inner
-       ring removed, a missing ring, a gap in each of tap, licon and li1, and
-       a garbled GDS must fail. Two rings sharing a side and a tap strip
-       joined to a ring must pass. The ring_removed ``[[fault]]`` entry on the
-       primitives, not built yet (step 3), and on vref, not built yet
-       (step 9).
+     - moonlit/ringcheck.py with its tests in tests/test_ringcheck.py: an
+       outer ring with its inner ring removed, a missing ring, a gap in each
+       of tap, licon and li1, a ring not contacted along one side, a device
+       just past the set distance and a garbled GDS must fail; two rings
+       sharing a side and a tap strip joined to a ring must pass. ``make
+       check-rings`` runs it on every built cell before sign-off, and the
+       ring_removed_primitive ``[[fault]]`` of signoff/primitives.toml leaves
+       the resistor array's ring out and must fail it. The ring_removed
+       ``[[fault]]`` on vref is not built yet (step 9).
    * - R5. vrefp phase margin below 55 deg with hand gm values
      - The hand value gm = I/(n UT) is optimistic in this kit. The kit models
        give 2.61 uS for the nfet input at 100 nA and 14.1 to 17.5 uS for the
@@ -131,8 +134,8 @@ and each of them is marked with the step that builds it.
 Smaller points
 --------------
 
-The review also corrected three smaller points in the plan. None has a test of
-its own yet.
+The review also corrected three smaller points in the plan. The first now has
+a bench of its own.
 
 .. list-table:: Smaller points fixed in the plan
    :header-rows: 1
@@ -146,7 +149,13 @@ its own yet.
        strong drive, not both. Ron is therefore 7 to 90 kohm at -40 C, which
        is still small next to the 1 Mohm tap resistance and only adds a time
        constant at the tap node.
-     - The settle bench, not built yet (step 6 on the schematic, step 9
+     - The tgate bench of signoff/primitives.toml sweeps the input from
+       0.25 VDD to 0.75 VDD on the extracted gate. Its worst point is mid-rail,
+       where neither device has strong drive, so the gate of the multiplexer
+       was widened to two 2.5 um fingers of each type to hold the
+       tgate_ron_kohm row (400 kohm) at ss_n40C_1v62_rchigh. The 7 to
+       90 kohm of the plan holds only inside each multiplexer's own range.
+       The settle bench is not built yet (step 6 on the schematic, step 9
        extracted).
    * - Power-down nfet width
      - The power-down nfet is about 2 um wide, to keep its on-resistance
@@ -161,3 +170,37 @@ its own yet.
      - The powerdown bench against the powerdown_current row at the ff,
        105 C corners, not built yet (step 6 on the schematic, step 9
        extracted).
+
+Second review of the plan
+-------------------------
+
+A second read of the plan gave two more cases. Both concern parts of vref that
+are not drawn yet, so neither could be simulated. Each stands in
+signoff/pending until its bench exists.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Case
+     - Rule for the part
+     - Coverage
+   * - No bench starts the bias from zero current
+     - The beta-multiplier has a second stable state at zero current, and an
+       operating point can land on the live state without the start-up
+       branch. A transient bench on the extracted vref must ramp VDD from
+       discharged nodes, then assert and release pd, at every corner and at
+       1.62 V and -40 C, and both outputs must reach their code values
+       within a stated time.
+     - vref:spec:startup_us in signoff/pending, not built yet (steps 8
+       and 9).
+   * - The loop bench does not use the reference's own bias
+     - With a fixed 100 nA in the loop bench, the bias of vref at ff, 105 C,
+       res low (about 1.8 times that) is missed. gm1 follows the current in
+       weak inversion but gm2 of the moderately inverted second stage does
+       not, and the phase margin in vref reads about 3 deg below the bench.
+       The bias generator is a signed-off cell of its own, extracted, and it
+       drives ibias in the loop bench at the same corner.
+     - vref:spec:phase_margin_vrefp in signoff/pending, not built yet
+       (step 8).
+

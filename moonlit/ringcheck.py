@@ -100,7 +100,7 @@ def check(layout, top):
     """Problems of one top cell, each as 'kind at (x, y) um: reason'; none when it passes."""
     layers = Layers(layout, top)
     nwell = layers["nwell"]
-    taps = {"p-tap": (layers["tap"] & layers["psdm"]) - nwell, "n-tap": layers["tap"] & layers["nsdm"] & nwell}
+    taps = {"p-tap": (layers["tap"] & layers["psdm"]) - nwell, "n-tap": layers["tap"] & layers["nsdm"]}
     for region in taps.values():
         region.merge()
     holes = {ring: _holes(region) for ring, region in taps.items()}
@@ -140,7 +140,7 @@ def check(layout, top):
             problems.append(f"{place}: its {ring} ring has {fault}")
         if ring == "n-tap":
             ring_taps = taps[ring].interacting(db.Region(hole).sized(1))
-            if not (ring_taps - nwell).is_empty() or (nwell.interacting(db.Region(hole)) & ring_taps).is_empty():
+            if not (ring_taps - nwell).is_empty():
                 problems.append(f"{place}: its n-tap ring is not inside the n-well")
     return devices, problems
 
