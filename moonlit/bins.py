@@ -50,10 +50,10 @@ def bins(model):
 
 
 def has_bin(model, width, length):
-    """True where a bin holds the size. ngspice takes both ends of a bin (l = 20.2 um
-    runs, 20.205 um does not), so the test is inclusive."""
+    """True where a bin holds the size. Under the kit's ngbehavior=hsa, ngspice takes
+    lmin <= l < lmax and the same for w (l = 20.195 um runs, 20.2 um does not)."""
     tolerance = 1e-6
-    return any(lmin - tolerance <= length <= lmax + tolerance and wmin - tolerance <= width <= wmax + tolerance
+    return any(lmin - tolerance <= length < lmax - tolerance and wmin - tolerance <= width < wmax - tolerance
                for lmin, lmax, wmin, wmax in bins(model))
 
 

@@ -1,0 +1,143 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from moonlit import bins
+
+CASES = Path(__file__).parent / "cases"
+NFET = "sky130_fd_pr__nfet_01v8"
+REFUSAL = "could not find a valid modelname"
+
+# (l, w) in um and whether ngspice runs the device. ngspice takes a bin as
+# lmin <= l < lmax and wmin <= w < wmax, so the upper ends are refused.
+SIZES = [
+    ((0.15, 0.42), True),
+    ((0.145, 0.42), False),
+    ((20.195, 1.0), True),
+    ((20.2, 1.0), False),
+    ((20.205, 1.0), False),
+    ((0.15, 1010.0), False),
+]
+
+
+def size_id(size):
+    return f"l{size[0]}_w{size[1]}"
+
+
+def library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"no model library at {path}"
+    return path
+
+
+def deck(length, width):
+    return (f"* bin check: one {NFET} at l={length} w={width}, on at 1.8 V\n"
+            f".lib {library()} tt\n"
+            "vdrain d 0 1.8\n"
+            "vgate g 0 1.8\n"
+            f"xdut d g 0 0 {NFET} l={length} w={width}\n"
+            ".control\n"
+            "op\n"
+            "let drain = -i(vdrain)\n"
+            'echo "drain_a = $&drain"\n'
+            ".endc\n"
+            ".end\n")
+
+
+def run_ngspice(ngspice, folder, size):
+    folder.mkdir()
+    (folder / "run.spice").write_text(deck(*size))
+    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
+    return subprocess.run([ngspice, "-b", "run.spice"], cwd=folder, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def ngspice_runs(tmp_path_factory):
+    """Every size of SIZES through ngspice, two decks at a time, as {size: accepted}."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    library()
+    root = tmp_path_factory.mktemp("bins")
+    sizes = [size for size, _ in SIZES]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda index: run_ngspice(ngspice, root / f"run{index}", sizes[index]),
+                                range(len(sizes))))
+
+    verdicts = {}
+    for size, result in zip(sizes, results):
+        output = result.stdout + result.stderr
+        current = re.search(r"^drain_a = (\S+)", result.stdout, re.MULTILINE)
+        if REFUSAL in output:
+            verdicts[size] = False
+        elif result.returncode == 0 and current and float(current.group(1)) > 0:
+            verdicts[size] = True
+        else:
+            pytest.fail(f"ngspice neither ran nor refused l={size[0]} w={size[1]}:\n{output}")
+    return verdicts
+
+
+@pytest.fixture
+def fresh_bins():
+    bins.bins.cache_clear()
+    yield
+    bins.bins.cache_clear()
+
+
+# ngspice as the reference
+
+@pytest.mark.parametrize("size, accepted", SIZES, ids=[size_id(case[0]) for case in SIZES])
+def test_ngspice_verdict(ngspice_runs, size, accepted):
+    assert ngspice_runs[size] == accepted
+
+
+@pytest.mark.parametrize("size", [case[0] for case in SIZES], ids=size_id)
+def test_has_bin_agrees_with_ngspice(ngspice_runs, size):
+    length, width = size
+    assert bins.has_bin(NFET, width, length) == ngspice_runs[size]
+
+
+# reading the kit
+
+def test_bins_cover_every_size_without_gaps():
+    by_length = {}
+    for lmin, lmax, wmin, wmax in bins.bins(NFET):
+        by_length.setdefault((lmin, lmax), []).append((wmin, wmax))
+
+    lengths = sorted(by_length)
+    assert lengths[0][0] == pytest.approx(0.15)
+    assert lengths[-1][1] == pytest.approx(20.2)
+    for below, above in zip(lengths, lengths[1:]):
+        assert above[0] == pytest.approx(below[1]), f"l gap or overlap at {below[1]} um"
+
+    for length, widths in by_length.items():
+        widths.sort()
+        assert widths[0][0] == pytest.approx(0.42), length
+        for below, above in zip(widths, widths[1:]):
+            assert above[0] == pytest.approx(below[1]), f"w gap or overlap at l {length}, w {below[1]} um"
+
+
+def test_missing_pdk_root_is_refused(fresh_bins, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        bins.bins(NFET)
+
+
+def test_bin_without_lmin_is_refused(fresh_bins, monkeypatch, tmp_path):
+    models = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text(f".subckt {NFET} d g s b mult=1\n"
+                      ".model nshort_model.1 nmos\n"
+                      "+ level = 54 lmax = 2.02E-5 wmin = 7E-6\n"
+                      "+ wmax = 1.01E-3 version = 4.5\n"
+                      f".ends {NFET}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="lmin"):
+        bins.bins(NFET)

@@ -7,8 +7,19 @@ from the same call. Its first user is a programmable vrefp/vrefn reference that 
 the range of a column ADC.
 
 The library now holds the res_xhigh_po unit array with end dummies inside a closed
-p-tap ring. MOS devices, the n-well ring, the transmission gate, common-centroid
-pairs and mirrors, and MIM arrays follow.
+p-tap ring, nfet_01v8 and pfet_01v8 with fingers (each in a p-tap ring or an n-well
+ring with a closed n-tap), and the transmission gate with its optional control
+inverter. Common-centroid pairs and mirrors and MIM arrays follow.
+
+| Call | Cell |
+|---|---|
+| `resistor_array(units, width, length, dummies, connection)` | res_xhigh_po units in a row, dummies on VSS, p-tap ring |
+| `mos.nfet(w, l, fingers, gate)`, `mos.pfet(...)` | one device in its ring; ports D G S and VSS or VDD |
+| `tgate(wn, wp, l, fingers_n, fingers_p, inverter)` | ports in, out, en, en_b (en alone with the inverter), VDD, VSS |
+
+Sizes are refused with a ValueError that names the argument: an xhigh_po width
+other than the kit's, an l or w below the kit minimum or with no model bin of the
+kit's nfet_01v8 or pfet_01v8, a value off the 5 nm grid, a count below one.
 
 ## Example
 
@@ -31,7 +42,7 @@ body length. The netlist gives each unit and each dummy the same name, w and l.
 On a fresh machine, from the top of a clone:
 
     make          # makes .venv, installs the package, builds build/gds and build/netlist
-    make test     # pytest, then signoff run signoff/primitives.toml, then prints signoff/pending
+    make test     # pytest, the ring check, signoff run signoff/primitives.toml, then signoff/pending
 
 `make` builds a virtual environment in .venv from `$PYTHON_EXE` with
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
@@ -47,6 +58,15 @@ and pytest into it with pip.
 | Magic 8.3 and netgen | extraction and LVS, run by `signoff` |
 | xschem | schematics and testbenches of the reference |
 | `$PDK_ROOT` with sky130A | models, DRC deck and Magic technology |
+
+## Ring check
+
+Extraction gives only R and C, so a guard ring that is missing or open never shows
+in LVS. `make check-rings` runs moonlit/ringcheck.py on every GDS in build/gds. It
+finds nfets, pfets, resistors and MIM capacitors from the drawn layers and fails
+when one is not in a closed ring of its own kind, or when that ring has a gap in
+its tap, li1 or contacts. It prints one line per cell, and for a failure the
+device's place in um and the reason.
 
 ## Sign-off
 
