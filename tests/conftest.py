@@ -1,3 +1,7 @@
+import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -39,3 +43,40 @@ def build(tmp_path):
     def make(**arguments):
         return Built(resistor_array(**arguments), tmp_path)
     return make
+
+
+def library():
+    """The kit's combined model library; a missing PDK_ROOT fails the test."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"no model library at {path}"
+    return path
+
+
+def subcircuit(text):
+    """Ports and devices (name, nodes, model, params) of the one subcircuit in `text`."""
+    ports, parts = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words[1:] if "=" in word)
+            parts.append((words[0], nodes[:-1], nodes[-1], {key: float(value) for key, value in params.items()}))
+    return ports, parts
+
+
+def figure(run, name):
+    """Runs run.spice in the folder `run` with batch ngspice and returns the figure it echoes as 'name = value'."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    result = subprocess.run([ngspice, "-b", "run.spice"], cwd=run, capture_output=True, text=True)
+    found = re.search(rf"^{name} = (\S+)", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
+    return float(found.group(1))
+

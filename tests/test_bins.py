@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import library
 
 from moonlit import bins
 
@@ -27,15 +27,6 @@ SIZES = [
 
 def size_id(size):
     return f"l{size[0]}_w{size[1]}"
-
-
-def library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"no model library at {path}"
-    return path
 
 
 def deck(length, width):

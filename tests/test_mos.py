@@ -1,6 +1,6 @@
 import klayout.db as db
 import pytest
-from conftest import Built
+from conftest import Built, subcircuit
 
 from moonlit import devices, tech
 from moonlit.cell import Cell
@@ -26,22 +26,6 @@ def write(folder, kind, **changes):
     cell = GENERATORS[kind](**{**NOMINAL, **changes})
     cell.write_gds(folder / f"{cell.name}.gds")
     cell.write_spice(folder / f"{cell.name}.spice")
-
-
-def subcircuit(text):
-    """Ports and devices (name, nodes, model, params) of the one subcircuit in `text`."""
-    ports, parts = None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif words[0][0] in "xX":
-            nodes = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=") for word in words[1:] if "=" in word)
-            parts.append((words[0], nodes[:-1], nodes[-1], {key: float(value) for key, value in params.items()}))
-    return ports, parts
 
 
 @pytest.fixture

@@ -1,10 +1,8 @@
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import figure, library
 
 from moonlit import resmodel
 from moonlit.primitives.resistor_array import resistor_array
@@ -13,21 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def models_line():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no model library at {library}"
-    return f".lib {library} tt\n"
-
-
-def simulated_unit(run):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", "run.spice"], cwd=run, capture_output=True, text=True)
-    found = re.search(r"^unit_ohm = (\S+)", result.stdout, re.MULTILINE)
-    assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
-    return float(found.group(1))
+    return f".lib {library()} tt\n"
 
 
 def test_middle_unit_matches_model_card(tmp_path):
@@ -39,7 +23,7 @@ def test_middle_unit_matches_model_card(tmp_path):
     shutil.copy(CASES / "res_string_hand.spice", run / "run.spice")
     shutil.copy(CASES / "spiceinit", run / ".spiceinit")
 
-    simulated = simulated_unit(run)
+    simulated = figure(run, "unit_ohm")
 
     assert simulated == pytest.approx(resmodel.unit(0.69, 2.9), rel=0.005)
     assert abs(resmodel.body(0.69, 2.9) / simulated - 1) > 0.01

@@ -1,25 +1,15 @@
-import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import figure, library
 
 from moonlit.primitives.tgate import tgate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SIZES = dict(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2)
-
-
-def library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"no model library at {path}"
-    return path
 
 
 def ron(run, body, vin):
@@ -42,12 +32,7 @@ echo "ron_ohm = $&r"
 .endc
 .end
 """)
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", "run.spice"], cwd=run, capture_output=True, text=True)
-    found = re.search(r"^ron_ohm = (\S+)", result.stdout, re.MULTILINE)
-    assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
-    return float(found.group(1))
+    return figure(run, "ron_ohm")
 
 
 def devices_alone(kinds):
