@@ -17,7 +17,7 @@ to the poly_res length. The bench (benches/res_string.spice) puts VDD across the
 16-unit string res_string_16_l2p9 and reads the middle unit, the whole string and
 the ratio of two neighbours.
 
-The band of the unit row comes from the model card by hand (moonlit/resmodel.py):
+The band of the unit row comes from the equations of the model card (moonlit/resmodel.py):
 a sheet of 2000 ohm/sq moved 15 % by the resistor corners, and 188.2/(Weff + 1.41)
 ohm per head moved 12.5 %, which gives 7.78 to 10.51 kohm. The band is widened by
 1 % for the voltage coefficient. At tt the hand value is 9.146 kohm and
