@@ -6,7 +6,7 @@ signoff/primitives.toml``, which runs the kit's KLayout DRC deck and Magic's ful
 rules, Magic extraction and netgen LVS with sizes, and the benches below on the
 extracted netlists at the three locked corners (tt_27C_1v80, ss_n40C_1v62_rchigh,
 ff_105C_1v98_rclow). Every figure on this page comes from that run at commit
-22b7866 on 2026-12-24, which ended in SIGNOFF PASS, unless it says otherwise.
+a120184 on 2026-12-24, which ended in SIGNOFF PASS, unless it says otherwise.
 
 Resistor unit array
 -------------------
@@ -93,9 +93,9 @@ seven off gates may put into the selected tap, divided by seven.
      - Unit
    * - tgate_ron_kohm
      - 400
-     - 3.52
-     - 270.4
-     - 1.04
+     - 3.62
+     - 270.5
+     - 1.17
      - kohm
    * - tgate_leak_na
      - 0.14
@@ -105,9 +105,11 @@ seven off gates may put into the selected tap, divided by seven.
      - nA
 
 The off devices see a negative gate drive of half the supply, so their leakage
-is small. tests/test_tgate.py compares the extracted gate with the kit devices
-alone at 0.25 VDD and 0.75 VDD (within 2 %), and checks that the nfet carries the
-low input.
+is small. The gate cells are extracted with their wiring resistance (parasitics
+"rc"), which adds about 0.13 kohm at ff and nothing that matters at the slow
+corner. tests/test_tgate.py compares the extracted gate with the kit devices alone
+at mid-rail at tt (within 5 %), and checks that the nfet carries the low end and
+the pfet the high one.
 
 The same bench on the schematic devices alone was run once, outside CI, at every
 crossing of tt, ss, ff, sf and fs, -40, 27 and 105 C, and 1.62 and 1.98 V

@@ -35,7 +35,7 @@ class Layers:
         self.top = top
 
     def __getitem__(self, name):
-        number, datatype = (89, 44) if name == "capm" else tech.LAYERS[name]
+        number, datatype = tech.LAYERS[name]
         index = self.layout.find_layer(number, datatype)
         if index is None:
             return db.Region()

@@ -47,6 +47,7 @@ def hole_counts(region):
     ("good_ptap", 1),
     ("good_nwell", 1),
     ("good_resistor", 1),
+    ("good_capacitor", 1),
     ("shared_side", 2),
     ("joined_strip", 1),
     ("within_reach", 1),
@@ -94,6 +95,7 @@ def test_joined_strip_makes_one_tap_shape(tmp_path):
     ("beyond_reach", "nfet", [f"its p-tap ring lies {REACH + 0.1:.2f} um from the devices, "
                               f"more than {REACH} um (an inner ring missing)"]),
     ("pfet_without_nwell", "pfet", ["not in an n-well"]),
+    ("capacitor_without_ring", "capacitor", [NOT_IN_PTAP]),
 ])
 def test_broken_ring_fails(case, kind, reasons, tmp_path, capsys):
     path = getattr(ring_cases, case)(tmp_path)

@@ -107,6 +107,30 @@ def good_resistor(folder):
     return _write(cell, folder)
 
 
+CAP_SIZE = 4.0
+
+
+def _capacitor(name, ringed):
+    """A cap_mim_m3_1 plate, capm over met3, centred on the gate place of the other cases."""
+    cell = Cell(name)
+    x, y = gate_centre()
+    half = CAP_SIZE / 2
+    draw.rect(cell, "met3", _middle(x, x) - half - 0.2, _middle(y, y) - half - 0.2,
+              _middle(x, x) + half + 0.2, _middle(y, y) + half + 0.2)
+    draw.rect(cell, "capm", _middle(x, x) - half, _middle(y, y) - half, _middle(x, x) + half, _middle(y, y) + half)
+    if ringed:
+        rings.ptap_ring(cell, *rings.around(cell, CLEARANCE))
+    return cell
+
+
+def good_capacitor(folder):
+    return _write(_capacitor("good_capacitor", True), folder)
+
+
+def capacitor_without_ring(folder):
+    return _write(_capacitor("capacitor_without_ring", False), folder)
+
+
 def shared_side(folder):
     """Two nfets side by side; the second ring's left side lies on the first ring's right side."""
     cell = Cell("shared_side")
