@@ -15,7 +15,8 @@ The unit is res_xhigh_po at W = 0.69 um and L = 2.9 um, with a 2.08 um contacted
 head at each end. Magic extracts it as sky130_fd_pr__res_xhigh_po_0p69 with l equal
 to the poly_res length. The bench (benches/res_string.spice) puts VDD across the
 16-unit string res_string_16_l2p9 and reads the middle unit, the whole string and
-the ratio of two neighbours.
+the ratio of two neighbours. A second bench (benches/res_string_long.spice) does
+the same on the 8-unit string of 5.8 um units, res_string_8_l5p8.
 
 The band of the unit row comes from the equations of the model card (moonlit/resmodel.py):
 a sheet of 2000 ohm/sq moved 15 % by the resistor corners, and 188.2/(Weff + 1.41)
@@ -23,7 +24,8 @@ ohm per head moved 12.5 %, which gives 7.78 to 10.51 kohm. The band is widened b
 1 % for the voltage coefficient. At tt the hand value is 9.146 kohm and
 tests/test_res_hand.py finds 9.140 kohm in ngspice, so the heads (2 % of the
 unit) are in. The model's mismatch, 4.64 %/sqrt(W L) on the body, gives 4.55 % for
-the ratio of two neighbours.
+the ratio of two neighbours at 2.9 um and 3.25 % at 5.8 um. The 40-sample figures,
+4.19 % and 3.14 %, lie within the spread of such an estimate (about 11 %).
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +55,20 @@ the ratio of two neighbours.
      -
      - 0.059
      - 0.0419
+     -
+     -
+     -
+   * - res_long_unit_kohm (0.69 by 5.8 um)
+     - 15.40
+     - 21.24
+     - 18.283
+     - 21.017
+     - 15.526
+     - kohm
+   * - res_long_ratio_sigma (40 samples at tt, sigma/mean)
+     -
+     - 0.042
+     - 0.0314
      -
      -
      -

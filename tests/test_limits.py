@@ -17,9 +17,10 @@ def specs():
     return {row["name"]: row for row in rows}
 
 
-def test_unit_band(specs):
-    low, high = resmodel.band(0.69, 2.9)
-    row = specs["res_unit_kohm"]
+@pytest.mark.parametrize("name, length", [("res_unit_kohm", 2.9), ("res_long_unit_kohm", 5.8)])
+def test_unit_band(specs, name, length):
+    low, high = resmodel.band(0.69, length)
+    row = specs[name]
     assert row["min"] == pytest.approx(low * (1 - VOLTAGE_MARGIN) / 1000, abs=0.01)
     assert row["max"] == pytest.approx(high * (1 + VOLTAGE_MARGIN) / 1000, abs=0.01)
 
@@ -31,5 +32,6 @@ def test_end_band(specs):
     assert row["max"] == pytest.approx(STRING_UNITS * high * (1 + VOLTAGE_MARGIN) / 1000, abs=0.1)
 
 
-def test_ratio_sigma(specs):
-    assert specs["res_ratio_sigma"]["max"] == pytest.approx(1.3 * resmodel.ratio_sigma(0.69, 2.9), abs=0.001)
+@pytest.mark.parametrize("name, length", [("res_ratio_sigma", 2.9), ("res_long_ratio_sigma", 5.8)])
+def test_ratio_sigma(specs, name, length):
+    assert specs[name]["max"] == pytest.approx(1.3 * resmodel.ratio_sigma(0.69, length), abs=0.001)
