@@ -7,6 +7,7 @@ single-threaded ngspice. It prints the worst on-resistance from 0.25 VDD to
 """
 
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -58,10 +59,35 @@ def run(crossing, library, root):
         process=process, temp=temp, vdd=vdd, library=library, half=round(0.5 * vdd, 4),
         low=round(0.25 * vdd, 4), high=round(0.75 * vdd, 4), step=round(0.01 * vdd, 4)))
     result = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True, text=True)
-    figures = dict(re.findall(r"^(ron_max_kohm|leak_na) = (\S+)", result.stdout, re.MULTILINE))
-    if result.returncode or len(figures) != 2:
+    if result.returncode:
         raise RuntimeError(f"{folder}: ngspice failed\n{result.stdout[-2000:]}")
-    return crossing, float(figures["ron_max_kohm"]), float(figures["leak_na"])
+    ron, leak = parse(result.stdout, folder)
+    return crossing, ron, leak
+
+
+def parse(output, where):
+    """The two figures of one run; a missing, doubled or unreadable one is an error."""
+    figures = {}
+    for name, value in re.findall(r"^(ron_max_kohm|leak_na) = (.*)$", output, re.MULTILINE):
+        if name in figures:
+            raise RuntimeError(f"{where}: {name} printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"{where}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise RuntimeError(f"{where}: {name} = {value!r} is not a finite number")
+    missing = {"ron_max_kohm", "leak_na"} - set(figures)
+    if missing:
+        raise RuntimeError(f"{where}: no {', '.join(sorted(missing))} in the output")
+    return figures["ron_max_kohm"], figures["leak_na"]
+
+
+def worst(results, index):
+    """The result whose figure at `index` (1 for Ron, 2 for leakage) is greatest."""
+    if not results:
+        raise RuntimeError("no crossing was run")
+    return max(results, key=lambda item: item[index])
 
 
 def main():
@@ -76,8 +102,8 @@ def main():
     print(f"{'process':8} {'temp':>5} {'vdd':>5} {'ron_max_kohm':>13} {'leak_na':>9}")
     for (process, temp, vdd), ron, leak in results:
         print(f"{process:8} {temp:>5} {vdd:>5.2f} {ron:>13.2f} {leak:>9.4f}")
-    worst_ron = max(results, key=lambda item: item[1])
-    worst_leak = max(results, key=lambda item: item[2])
+    worst_ron = worst(results, 1)
+    worst_leak = worst(results, 2)
     print(f"worst ron_max_kohm = {worst_ron[1]:.2f} at {worst_ron[0]}")
     print(f"worst leak_na = {worst_leak[2]:.4f} at {worst_leak[0]}")
 

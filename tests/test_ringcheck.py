@@ -51,6 +51,7 @@ def hole_counts(region):
     ("shared_side", 2),
     ("joined_strip", 1),
     ("within_reach", 1),
+    ("within_reach_below", 1),
 ])
 def test_good_ring_passes(case, count, tmp_path, capsys):
     path = getattr(ring_cases, case)(tmp_path)
@@ -94,6 +95,8 @@ def test_joined_strip_makes_one_tap_shape(tmp_path):
     ("side_uncontacted", "nfet", [LICON_GAP, MCON_GAP]),
     ("beyond_reach", "nfet", [f"its p-tap ring lies {REACH + 0.1:.2f} um from the devices, "
                               f"more than {REACH} um (an inner ring missing)"]),
+    ("beyond_reach_below", "nfet", [f"its p-tap ring lies {REACH + 0.1:.2f} um from the devices, "
+                                    f"more than {REACH} um (an inner ring missing)"]),
     ("pfet_without_nwell", "pfet", ["not in an n-well"]),
     ("capacitor_without_ring", "capacitor", [NOT_IN_PTAP]),
 ])

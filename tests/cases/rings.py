@@ -175,17 +175,29 @@ def nested(folder, inner_first):
     return _write(cell, folder)
 
 
-def _reach(name, folder, distance):
-    """An nfet whose ring is tight on three sides, its right inner edge `distance` from the diffusion."""
+def _reach(name, folder, distance, side="right"):
+    """An nfet whose ring is tight on three sides, its inner edge on `side` `distance` from the diffusion."""
     cell = Cell(name)
     device = _device(cell)
-    x0, y0, _, y1 = rings.around(cell, CLEARANCE)
-    rings.ptap_ring(cell, x0, y0, device.diff[2] + distance, y1)
+    x0, y0, x1, y1 = rings.around(cell, CLEARANCE)
+    if side == "right":
+        x1 = device.diff[2] + distance
+    else:
+        y0 = device.diff[1] - distance
+    rings.ptap_ring(cell, x0, y0, x1, y1)
     return _write(cell, folder)
 
 
 def within_reach(folder):
     return _reach("within_reach", folder, REACH - 0.1)
+
+
+def within_reach_below(folder):
+    return _reach("within_reach_below", folder, REACH - 0.1, side="bottom")
+
+
+def beyond_reach_below(folder):
+    return _reach("beyond_reach_below", folder, REACH + 0.1, side="bottom")
 
 
 # must fail
