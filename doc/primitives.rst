@@ -6,7 +6,7 @@ signoff/primitives.toml``, which runs the kit's KLayout DRC deck and Magic's ful
 rules, Magic extraction and netgen LVS with sizes, and the benches below on the
 extracted netlists at the three locked corners (tt_27C_1v80, ss_n40C_1v62_rchigh,
 ff_105C_1v98_rclow). Every figure on this page comes from that run at commit
-a120184 on 2026-12-24, which ended in SIGNOFF PASS, unless it says otherwise.
+48367da on 2026-12-24, which ended in SIGNOFF PASS, unless it says otherwise.
 
 Resistor unit array
 -------------------
