@@ -1,13 +1,12 @@
 Design review
 =============
 
-The plan was reviewed once, before any design work, against the requirements
-alone. The review found seven faults in it (the plan's review, findings R1 to
-R7), and the plan now carries a fix for each. The table below gives the case
-that fails without the fix, the fix itself and the test or run that is meant to
-catch the fault if it returns. Step numbers are those of the plan's order of
-work. The project is at step 1, so most of these tests are still to be written,
-and each of them is marked with the step that builds it.
+The plan's review, made before any design work, found seven faults in it
+(findings R1 to R7), and the plan now carries a fix for each. The table below
+gives the case that fails without the fix, the fix itself and the test or run
+that is meant to catch the fault if it returns. Step numbers are those of the
+plan's order of work. Steps 1 to 3 are built, so most of these tests are still
+to be written, and each of them is marked with the step that builds it.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
