@@ -32,6 +32,15 @@ class Built:
         number, datatype = tech.LAYERS[name]
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(number, datatype)))
 
+    def assert_labels_on_met1(self, ports):
+        """The met1 labels are exactly `ports`, and each one sits on met1."""
+        labels = self.texts("met1_label")
+        assert sorted(label.string for label in labels) == sorted(ports)
+        metal = self.region("met1").merged()
+        for label in labels:
+            spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
+            assert (spot - metal).is_empty(), f"label {label.string} at {label.x}, {label.y} nm is off met1"
+
     def texts(self, name):
         number, datatype = tech.LAYERS[name]
         layer = self.layout.layer(number, datatype)

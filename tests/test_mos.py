@@ -122,12 +122,7 @@ def test_ports_match_layout_labels(built, case):
     ports, _ = subcircuit(layout.spice.read_text())
     assert ports == ["D", "G", "S", BODY[kind]]
 
-    labels = layout.texts("met1_label")
-    assert sorted(label.string for label in labels) == sorted(ports)
-    metal = layout.region("met1").merged()
-    for label in labels:
-        spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
-        assert (spot - metal).is_empty(), f"label {label.string} at {label.x}, {label.y} nm is off met1"
+    layout.assert_labels_on_met1(ports)
 
 
 # rings

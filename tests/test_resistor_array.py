@@ -87,12 +87,7 @@ def test_ports_match_layout_labels(build, arguments):
         expected = [f"{end}{number}" for number in range(1, units + 1) for end in "ab"] + ["VSS"]
     assert sorted(ports) == sorted(expected)
 
-    labels = built.texts("met1_label")
-    assert sorted(label.string for label in labels) == sorted(ports)
-    metal = built.region("met1").merged()
-    for label in labels:
-        spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
-        assert (spot - metal).is_empty(), f"label {label.string} at {label.x}, {label.y} nm is off met1"
+    built.assert_labels_on_met1(ports)
 
 
 @pytest.mark.parametrize("arguments", ARRAYS, ids=array_id)
