@@ -18,6 +18,8 @@ def cells():
                        name="res_units_4_l2p9"),
         resistor_array(units=4, width=1.41, length=5.8, dummies=1, connection="independent",
                        name="res_units_4_w1p41_l5p8"),
+        resistor_array(units=4, width=0.69, length=0.51, dummies=1, connection="string",
+                       name="res_string_4_l0p51"),
         mos.nfet(w=0.42, l=0.15, name="nfet_w0p42_l0p15"),
         mos.nfet(w=2.0, l=0.5, fingers=4, gate="bottom", name="nfet_w2_l0p5_f4"),
         mos.pfet(w=0.84, l=0.15, name="pfet_w0p84_l0p15"),

@@ -156,7 +156,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     diff_length = fingers * pitch + SD_LENGTH
     diff = put("diff", 0, 0, diff_length, width)
     implant = "nsdm" if kind == "nfet" else "psdm"
-    enclosure = tech.rule("nsd.5a")
+    enclosure = tech.rule("nsd.5a" if kind == "nfet" else "psd.5a")
     put(implant, -enclosure, -enclosure, diff_length + enclosure, width + enclosure)
 
     # gates and the poly bar
@@ -176,7 +176,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     half = tech.rule("licon.1") / 2
     for centre in bar_cuts:
         put("licon", centre - half, cut_bottom, centre + half, cut_top)
-    npc = tech.rule("licon.npc")
+    npc = tech.rule("licon.15")
     put("npc", bar_cuts[0] - half - npc, cut_bottom - npc, bar_cuts[-1] + half + npc, cut_top + npc)
     li_right = bar_cuts[-1] + half + tech.rule("li.5")
     put("li", pad_left, cut_bottom, li_right, cut_top)

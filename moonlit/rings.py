@@ -73,7 +73,7 @@ def _tap_ring(cell, x0, y0, x1, y1, implant, port):
     width = TAP_WIDTH
     for side in _sides(x0, y0, x1, y1, width):
         draw.rect(cell, "tap", *side)
-    enclosure = tech.rule("psd.5a" if implant == "psdm" else "nsd.5a")
+    enclosure = tech.rule("psd.5b" if implant == "psdm" else "nsd.5b")
     for side in _sides(x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure, width + 2 * enclosure):
         draw.rect(cell, implant, *side)
 

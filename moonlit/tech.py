@@ -43,11 +43,13 @@ RULES = {
     "difftap.3": 0.27,    # min diff and tap spacing
     "psd.1": 0.38,        # min psdm width
     "psd.2": 0.38,        # min psdm spacing
-    "psd.5a": 0.125,      # psdm enclosure of tap
+    "psd.5a": 0.125,      # psdm enclosure of diff
+    "psd.5b": 0.125,      # psdm enclosure of tap
     "difftap.8": 0.18,    # nwell enclosure of p diff
     "difftap.9": 0.34,    # n diff to nwell spacing
     "difftap.10": 0.18,   # nwell enclosure of n tap
     "nsd.5a": 0.125,      # nsdm enclosure of diff
+    "nsd.5b": 0.125,      # nsdm enclosure of tap
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
     # poly
@@ -68,7 +70,7 @@ RULES = {
     "licon.8a": 0.08,     # poly enclosure in one direction
     "licon.11": 0.055,    # diff licon to gate
     "licon.14": 0.19,     # poly licon to diff
-    "licon.npc": 0.1,     # npc enclosure of poly licon
+    "licon.15": 0.1,      # npc enclosure of poly licon
     # li1
     "li.1": 0.17,
     "li.3": 0.17,
@@ -99,11 +101,13 @@ RULES = {
     "rpm.3": 0.2,         # urpm enclosure of the resistor poly
     "npc.res": 0.095,     # npc enclosure of the resistor poly, as Magic writes it
     "psd.res": 0.11,      # psdm enclosure of the resistor poly, as Magic writes it
-    "res.head": 2.08,     # head poly beyond poly_res; with the 0.08 of licon.8a it keeps licon.1c + li.5 = 2.16
+    "res.head": 2.08,     # head poly beyond poly_res: a licon.1c slot and licon.8a poly beyond it
 }
 
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-XHIGH_PO_MIN_LENGTH = 0.5
+# The kit allows 0.5 um, but Magic applies poly.1a (0.35 um) to the body less
+# 0.08 um at each end, so a shorter unit fails its DRC.
+XHIGH_PO_MIN_LENGTH = 0.51
 
 
 def nm(value):

@@ -10,7 +10,7 @@ NOMINAL = dict(units=4, width=0.69, length=2.9, dummies=1, connection="string")
 ARRAYS = [
     dict(units=4, width=0.69, length=2.9, dummies=1, connection="string"),
     dict(units=3, width=1.41, length=5.8, dummies=2, connection="string"),
-    dict(units=1, width=0.69, length=0.5, dummies=0, connection="string"),
+    dict(units=1, width=0.69, length=0.51, dummies=0, connection="string"),
     dict(units=4, width=0.69, length=2.9, dummies=1, connection="independent"),
     dict(units=2, width=2.85, length=1.0, dummies=0, connection="independent"),
 ]
@@ -32,7 +32,8 @@ REFUSED = [
     (dict(width=0.695), "width"),
     (dict(width=0.685), "width"),
     (dict(width=0.7), "width"),
-    (dict(length=0.495), "length"),
+    (dict(length=0.505), "length"),
+    (dict(length=0.5), "length"),
     (dict(length=2.901), "length"),
     (dict(length=2.9025), "length"),
     (dict(units=0), "units"),
@@ -43,7 +44,7 @@ REFUSED = [
     (dict(kit="nokit"), "kit"),
 ]
 
-ACCEPTED = [dict(width=0.69), dict(length=0.5), dict(length=2.9), dict(units=1), dict(dummies=0)]
+ACCEPTED = [dict(width=0.69), dict(length=0.51), dict(length=2.9), dict(units=1), dict(dummies=0)]
 
 
 @pytest.mark.parametrize("changes, argument", REFUSED, ids=[str(case[0]) for case in REFUSED])

@@ -151,7 +151,7 @@ def joined_strip(folder):
     middle = _middle(ring.inner[1], ring.inner[3])
     half = rings.TAP_WIDTH / 2
     draw.rect(cell, "tap", left, middle - half, right, middle + half)
-    implant = tech.rule("psd.5a")
+    implant = tech.rule("psd.5b")
     draw.rect(cell, "psdm", left, middle - half - implant, right + implant, middle + half + implant)
 
     enclosure = tech.rule("licon.7")
