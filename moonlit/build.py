@@ -29,12 +29,23 @@ def cells():
     ]
 
 
+def check_names(built):
+    """Refuses two cells of one name, whose files would overwrite each other."""
+    seen = set()
+    for cell in built:
+        if cell.name in seen:
+            raise ValueError(f"two cells are named {cell.name}; the second would overwrite the first")
+        seen.add(cell.name)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build", help="build folder")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    for cell in cells():
+    built = cells()
+    check_names(built)
+    for cell in built:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "netlist" / f"{cell.name}.spice")
         print(f"built {cell.name}")

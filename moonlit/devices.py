@@ -17,14 +17,17 @@ def res_model(width):
     return f"{RES_MODEL}_{width:.2f}".replace(".", "p")
 
 
-def check_res_size(width, length):
+def check_res_size(width, length, names=("width", "length")):
+    """The unit's width and length as numbers; `names` are the caller's argument names."""
+    width_name, length_name = names
+    width = tech.size(width_name, width, min(tech.XHIGH_PO_WIDTHS), max(tech.XHIGH_PO_WIDTHS))
     if not any(abs(width - allowed) < 1e-9 for allowed in tech.XHIGH_PO_WIDTHS):
         allowed = ", ".join(f"{w}" for w in tech.XHIGH_PO_WIDTHS)
-        raise ValueError(f"width {width} um is not a res_xhigh_po width; allowed: {allowed} um")
-    if length < tech.XHIGH_PO_MIN_LENGTH - 1e-9:
-        raise ValueError(f"length {length} um is below the kit minimum of {tech.XHIGH_PO_MIN_LENGTH} um")
-    if not tech.on_grid(length):
-        raise ValueError(f"length {length} um is off the {tech.GRID} um grid")
+        raise ValueError(f"{width_name} {width} um is not a res_xhigh_po width; allowed: {allowed} um")
+    length = tech.size(length_name, length, tech.XHIGH_PO_MIN_LENGTH, tech.MAX_RES_LENGTH,
+                       below=", the shortest unit that passes Magic's DRC",
+                       above=", the longest unit we draw (join units in a string instead)")
+    return width, length
 
 
 def res_slots(width):
@@ -47,7 +50,7 @@ def head_metal_width(width):
 def res_xhigh_po(cell, x, y, width, length):
     """Draws one unit with its left poly edge at x and its body from y to y + length.
     Returns the met1 boxes of the bottom and top heads, in um, as (x0, y0, x1, y1)."""
-    check_res_size(width, length)
+    width, length = check_res_size(width, length)
     head = tech.rule("res.head")
     slot_width = tech.rule("licon.1b")
     slot_length = tech.rule("licon.1c")
@@ -109,23 +112,22 @@ class Mos:
         self.extent = extent
 
 
-def check_mos_size(kind, width, length, fingers):
-    if kind not in MOS_MODELS:
+def check_mos_size(kind, width, length, fingers, names=("w", "l", "fingers")):
+    """The device's sizes as numbers; `names` are the caller's argument names for w, l and fingers."""
+    if not isinstance(kind, str) or kind not in MOS_MODELS:
         raise ValueError(f"kind must be nfet or pfet, not {kind!r}")
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise ValueError(f"fingers must be an integer of 1 or more, not {fingers!r}")
-    for name, value in (("w", width), ("l", length)):
-        if not tech.on_grid(value):
-            raise ValueError(f"{name} {value} um is off the {tech.GRID} um grid")
+    width_name, length_name, fingers_name = names
     model = MOS_MODELS[kind]
     lmin, lmax, wmin, wmax = bins.limits(model)
-    if length < lmin - 1e-9:
-        raise ValueError(f"l {length} um is below the kit minimum of {lmin} um for {model}")
-    if width < wmin - 1e-9:
-        raise ValueError(f"w {width} um is below the kit minimum of {wmin} um for {model}")
+    fingers = tech.count(fingers_name, fingers, 1, tech.MAX_FINGERS)
+    width = tech.size(width_name, width, wmin, tech.MAX_FINGER_WIDTH,
+                      below=f", the kit minimum for {model}",
+                      above=", the widest finger we draw (use more fingers)")
+    length = tech.size(length_name, length, lmin, lmax, below=f", the kit minimum for {model}")
     if not bins.has_bin(model, width, length):
-        raise ValueError(f"w {width} um, l {length} um has no model bin of {model} "
-                         f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um)")
+        raise ValueError(f"{width_name} {width} um, {length_name} {length} um has no model bin of {model} "
+                         f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um, each upper end excluded)")
+    return width, length, fingers
 
 
 def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", "S", "B"), prefix="M"):
@@ -134,7 +136,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     columns, strapped on met1 on the side away from the gate bar; drains are the odd
     ones, strapped beyond the gate bar, whose poly is joined on li1 and brought out on
     a met1 pad at its left end. Wells and rings are the caller's."""
-    check_mos_size(kind, width, length, fingers)
+    width, length, fingers = check_mos_size(kind, width, length, fingers)
     if gate not in ("top", "bottom"):
         raise ValueError(f"gate must be top or bottom, not {gate!r}")
     drain_net, gate_net, source_net, body_net = nets

@@ -5,6 +5,9 @@ code reads as the rule it keeps. Lengths are in um; `nm()` turns them into the
 1 nm database units of every layout we write.
 """
 
+import math
+import numbers
+
 KIT = "sky130A"
 DBU = 0.001
 GRID = 0.005
@@ -104,10 +107,42 @@ RULES = {
     "res.head": 2.08,     # head poly beyond poly_res: a licon.1c slot and licon.8a poly beyond it
 }
 
+# Largest sizes the generators draw. Beyond them a designer places more cells
+# or more fingers.
+MAX_RES_LENGTH = 100.0
+MAX_RES_UNITS = 1000
+MAX_DUMMIES = 4
+MAX_FINGER_WIDTH = 100.0
+MAX_FINGERS = 64
+
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 # The kit allows 0.5 um, but Magic applies poly.1a (0.35 um) to the body less
 # 0.08 um at each end, so a shorter unit fails its DRC.
 XHIGH_PO_MIN_LENGTH = 0.51
+
+
+def size(name, value, least, most, below="", above=""):
+    """A length in um given as argument `name`: a finite number on the grid, from `least`
+    to `most`; `below` and `above` say in the error where each bound comes from."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number in um, not {value!r}")
+    value = float(value)
+    if value < least - 1e-9:
+        raise ValueError(f"{name} {value:g} um is below {least:g} um{below}")
+    if value > most + 1e-9:
+        raise ValueError(f"{name} {value:g} um is above {most:g} um{above}")
+    if not on_grid(value):
+        raise ValueError(f"{name} {value:g} um is off the {GRID} um grid")
+    return value
+
+
+def count(name, value, least, most):
+    """A whole number given as argument `name`, from `least` to `most`."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be a whole number from {least} to {most}, not {value!r}")
+    if not least <= value <= most:
+        raise ValueError(f"{name} must be a whole number from {least} to {most}, not {value!r}")
+    return int(value)
 
 
 def nm(value):
@@ -128,5 +163,5 @@ def rule(name):
 
 
 def check_kit(kit):
-    if kit != KIT:
+    if not isinstance(kit, str) or kit != KIT:
         raise ValueError(f"kit {kit!r} is not known here; only {KIT!r} is")

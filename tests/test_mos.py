@@ -84,7 +84,7 @@ def test_unknown_kind_is_refused_before_drawing():
     with pytest.raises(ValueError, match=r"\bkind\b"):
         devices.mos(cell, "nmos", 0.0, 0.0, 1.0, 0.5)
     assert cell.cell.bbox().empty()
-    assert cell.devices == []
+    assert cell.devices == {}
 
 
 # netlist against layout

@@ -86,7 +86,7 @@ def test_ports_match_layout_labels(build, arguments):
         expected = [f"t{number}" for number in range(units + 1)] + ["VSS"]
     else:
         expected = [f"{end}{number}" for number in range(1, units + 1) for end in "ab"] + ["VSS"]
-    assert sorted(ports) == sorted(expected)
+    assert ports == expected
 
     built.assert_labels_on_met1(ports)
 

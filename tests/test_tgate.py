@@ -78,10 +78,10 @@ def test_each_device_carries_its_own_end(tmp_path, extracted, vin, carrier, othe
 
 @pytest.mark.parametrize("arguments, named", [
     (dict(inverter="yes"), "inverter"),
-    (dict(wn=0.415), "w"),
+    (dict(wn=0.415), "wn"),
     (dict(l=0.145), "l"),
-    (dict(fingers_p=0), "fingers"),
-    (dict(inverter=True, inverter_wn=0.415), "w"),
+    (dict(fingers_p=0), "fingers_p"),
+    (dict(inverter=True, inverter_wn=0.415), "inverter_wn"),
     (dict(kit="nokit"), "kit"),
 ])
 def test_bad_arguments_are_refused(arguments, named):
@@ -89,12 +89,9 @@ def test_bad_arguments_are_refused(arguments, named):
         tgate(**{**SIZES, **arguments})
 
 
-def test_ports_and_devices(tmp_path):
-    plain = tgate(**SIZES)
-    assert [port.name for port in plain.ports] == ["in", "out", "en", "en_b", "VDD", "VSS"]
-    assert len(plain.devices) == 4
+def test_inverter_nets():
     with_inverter = tgate(**SIZES, inverter=True)
-    assert [port.name for port in with_inverter.ports] == ["in", "out", "en", "VDD", "VSS"]
-    nets = {device[0]: device[1] for device in with_inverter.devices}
+    nets = {device.name: device.nodes for device in with_inverter.devices.values()}
     assert nets["XMNI"] == ("en_b", "en", "VSS", "VSS")
     assert nets["XMPI"] == ("en_b", "en", "VDD", "VDD")
+    assert sum(device.model.endswith("nfet_01v8") for device in with_inverter.devices.values()) == 3

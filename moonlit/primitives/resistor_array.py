@@ -17,20 +17,29 @@ RING_CLEARANCE = 1.0
 
 def _check(units, width, length, dummies, connection, kit):
     tech.check_kit(kit)
-    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
-        raise ValueError(f"units must be an integer of 1 or more, not {units!r}")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise ValueError(f"dummies must be an integer of 0 or more, not {dummies!r}")
-    if connection not in CONNECTIONS:
+    units = tech.count("units", units, 1, tech.MAX_RES_UNITS)
+    dummies = tech.count("dummies", dummies, 0, tech.MAX_DUMMIES)
+    if not isinstance(connection, str) or connection not in CONNECTIONS:
         raise ValueError(f"connection must be one of {', '.join(CONNECTIONS)}, not {connection!r}")
-    devices.check_res_size(width, length)
+    width, length = devices.check_res_size(width, length)
+    return units, width, length, dummies
+
+
+def default_name(units, width, length, dummies, connection):
+    return f"res_{connection}_{units}_w{width:g}_l{length:g}_d{dummies}".replace(".", "p")
+
+
+def pins(units, connection):
+    if connection == "string":
+        return [f"t{number}" for number in range(units + 1)] + ["VSS"]
+    return [f"{end}{number}" for number in range(1, units + 1) for end in "ab"] + ["VSS"]
 
 
 def resistor_array(units, width=0.69, length=2.9, dummies=1, connection="string", name=None, kit=tech.KIT):
-    _check(units, width, length, dummies, connection, kit)
+    units, width, length, dummies = _check(units, width, length, dummies, connection, kit)
     if name is None:
-        name = f"res_{connection}_{units}_w{width:.2f}_l{length:g}".replace(".", "p")
-    cell = Cell(name)
+        name = default_name(units, width, length, dummies, connection)
+    cell = Cell(name, pins=pins(units, connection))
     model = devices.res_model(width)
 
     pitch = draw.snap(width + UNIT_SPACE)
@@ -61,7 +70,6 @@ def resistor_array(units, width=0.69, length=2.9, dummies=1, connection="string"
         _string(cell, heads, active, model, width, length)
     else:
         _independent(cell, heads, active, model, width, length)
-    cell.ports.sort(key=lambda port: (port.name == "VSS",))
     return cell
 
 

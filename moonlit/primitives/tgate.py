@@ -14,27 +14,38 @@ RING_CLEARANCE = 0.6
 WELL_GAP = 1.0
 ROW_GAP = 0.8
 TRACK = 0.32
+INVERTER_DEFAULTS = {"inverter_wn": 0.42, "inverter_wp": 0.84, "inverter_l": 0.15}
 
 
 def tgate(wn=0.84, wp=0.84, l=0.15, fingers_n=1, fingers_p=1, inverter=False,
-          inverter_wn=0.42, inverter_wp=0.84, inverter_l=0.15, name=None, kit=tech.KIT):
+          inverter_wn=None, inverter_wp=None, inverter_l=None, name=None, kit=tech.KIT):
     tech.check_kit(kit)
-    devices.check_mos_size("nfet", wn, l, fingers_n)
-    devices.check_mos_size("pfet", wp, l, fingers_p)
+    wn, l, fingers_n = devices.check_mos_size("nfet", wn, l, fingers_n, names=("wn", "l", "fingers_n"))
+    wp, l, fingers_p = devices.check_mos_size("pfet", wp, l, fingers_p, names=("wp", "l", "fingers_p"))
     if not isinstance(inverter, bool):
         raise ValueError(f"inverter must be True or False, not {inverter!r}")
-    if inverter:
-        devices.check_mos_size("nfet", inverter_wn, inverter_l, 1)
-        devices.check_mos_size("pfet", inverter_wp, inverter_l, 1)
+    given = {"inverter_wn": inverter_wn, "inverter_wp": inverter_wp, "inverter_l": inverter_l}
+    if not inverter:
+        for argument, value in given.items():
+            if value is not None:
+                raise ValueError(f"{argument} is given, but the gate has no inverter (inverter=False)")
+    else:
+        inverter_wn, inverter_wp, inverter_l = (INVERTER_DEFAULTS[argument] if value is None else value
+                                                for argument, value in given.items())
+        inverter_wn, inverter_l, _ = devices.check_mos_size("nfet", inverter_wn, inverter_l, 1,
+                                                            names=("inverter_wn", "inverter_l", "fingers"))
+        inverter_wp, inverter_l, _ = devices.check_mos_size("pfet", inverter_wp, inverter_l, 1,
+                                                            names=("inverter_wp", "inverter_l", "fingers"))
     if name is None:
-        name = f"tgate_n{wn:g}_p{wp:g}_l{l:g}{'_inv' if inverter else ''}".replace(".", "p")
+        name = default_name(wn, wp, l, fingers_n, fingers_p, inverter, inverter_wn, inverter_wp, inverter_l)
+    pins = ["in", "out", "en"] + ([] if inverter else ["en_b"]) + ["VDD", "VSS"]
 
     # the pfet side is sized on a scratch cell first, so that its ring clears the p-tap ring
     scratch = Cell(name)
     _draw_side(scratch, "pfet", 0.0, wn, wp, l, fingers_n, fingers_p, inverter, inverter_wn, inverter_wp, inverter_l)
     scratch_extent = scratch.bbox_um()
 
-    cell = Cell(name)
+    cell = Cell(name, pins=pins)
     left = _draw_side(cell, "nfet", 0.0, wn, wp, l, fingers_n, fingers_p, inverter, inverter_wn, inverter_wp, inverter_l)
     left_box = rings.around(cell, RING_CLEARANCE)
     left_ring = rings.ptap_ring(cell, *left_box, port="VSS")
@@ -67,8 +78,14 @@ def tgate(wn=0.84, wp=0.84, l=0.15, fingers_n=1, fingers_p=1, inverter=False,
     else:
         cell.add_port("en", "met1", draw.box(*left["gate"].gate))
         cell.add_port("en_b", "met1", draw.box(*right["gate"].gate))
-    cell.ports.sort(key=lambda port: ["in", "out", "en", "en_b", "VDD", "VSS"].index(port.name))
     return cell
+
+
+def default_name(wn, wp, l, fingers_n, fingers_p, inverter, inverter_wn, inverter_wp, inverter_l):
+    name = f"tgate_n{wn:g}x{fingers_n}_p{wp:g}x{fingers_p}_l{l:g}"
+    if inverter:
+        name += f"_inv_n{inverter_wn:g}_p{inverter_wp:g}_l{inverter_l:g}"
+    return name.replace(".", "p")
 
 
 def _draw_side(cell, kind, x, wn, wp, l, fingers_n, fingers_p, inverter, inverter_wn, inverter_wp, inverter_l):

@@ -1,0 +1,58 @@
+"""The testbenches connect each cell by position: every instance line must meet the
+cell's declared pins in their order."""
+
+from pathlib import Path
+
+import pytest
+
+from moonlit import build
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted((ROOT / "tests" / "cases").glob("*.spice"))
+
+# Pins that a deck ties to another net than its own name, by cell.
+TIED = {
+    "res_string_16_l2p9": {"t0": "0", "VSS": "0"},
+    "res_string_8_l5p8": {"t0": "0", "VSS": "0"},
+    "tgate_mux": {"VSS": "0"},
+}
+
+
+@pytest.fixture(scope="module")
+def pins():
+    return {cell.name: cell.pins for cell in build.cells()}
+
+
+def instances(path, cells):
+    """(cell, nodes) of every instance line of a built cell in the deck at `path`."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in cells:
+            found.append((words[-1], words[1:-1]))
+    return found
+
+
+def expected_nodes(cell, pins):
+    return [TIED.get(cell, {}).get(pin, pin.lower()) for pin in pins]
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_instance_lines_follow_declared_pins(deck, pins):
+    found = instances(deck, pins)
+    assert found, f"{deck.name} places no built cell"
+    for cell, nodes in found:
+        assert [node.lower() for node in nodes] == expected_nodes(cell, pins[cell]), f"{deck.name}: {cell}"
+
+
+# The check itself: a swapped pair of nodes and a missing node must fail.
+@pytest.mark.parametrize("line", [
+    "xdut in out en_b en vdd 0 tgate_mux",
+    "xdut in out en en_b vdd tgate_mux",
+    "xdut 0 t2 t1 t3 t4 t5 t6 t7 t8 0 res_string_8_l5p8",
+])
+def test_a_wrong_instance_line_is_caught(tmp_path, pins, line):
+    deck = tmp_path / "wrong.spice"
+    deck.write_text(f"* wrong order\n{line}\n.end\n")
+    (cell, nodes), = instances(deck, pins)
+    assert [node.lower() for node in nodes] != expected_nodes(cell, pins[cell])
