@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test pytest check-rings signoff pending print-configs clean
+.PHONY: all install build test pytest check-rings check-implants signoff pending print-configs clean
 
 all: build
 
@@ -29,6 +29,10 @@ pytest: build
 check-rings: build
 	$(PYTHON) -m moonlit.ringcheck build/gds/*.gds
 
+# Every diff and tap of every built layout enclosed by its nsdm or psdm, by the kit's rule.
+check-implants: build
+	$(PYTHON) -m moonlit.implantcheck build/gds/*.gds
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -42,6 +46,7 @@ test: build
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-implants || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
