@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from moonlit import tech  # noqa: E402
@@ -89,3 +90,16 @@ def figure(run, name):
     assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
     return float(found.group(1))
 
+
+
+def res_unit_ohm(run, width, length, section):
+    """One unit of a 4-unit res_xhigh_po string drawn by moonlit, in ohm, from ngspice
+    at the model library's `section` (tt, ll for low resistance, hh for high)."""
+    run.mkdir(parents=True, exist_ok=True)
+    cell = resistor_array(units=4, width=width, length=length, dummies=1, connection="string",
+                          name="res_hand")
+    cell.write_spice(run / "cell.spice")
+    (run / "models.spice").write_text(f".lib {library()} {section}\n")
+    shutil.copy(CASES / "res_string_hand.spice", run / "run.spice")
+    shutil.copy(CASES / "spiceinit", run / ".spiceinit")
+    return figure(run, "unit_ohm")

@@ -1,29 +1,13 @@
-import shutil
-from pathlib import Path
-
 import pytest
-from conftest import figure, library
+from conftest import res_unit_ohm
 
 from moonlit import resmodel
-from moonlit.primitives.resistor_array import resistor_array
-
-CASES = Path(__file__).parent / "cases"
 
 
-def models_line():
-    return f".lib {library()} tt\n"
-
-
-def test_middle_unit_matches_model_card(tmp_path):
-    cell = resistor_array(units=16, width=0.69, length=2.9, dummies=1, connection="string",
-                          name="res_string_16_l2p9")
-    run = tmp_path / "run"
-    cell.write_spice(run / "cell.spice")
-    (run / "models.spice").write_text(models_line())
-    shutil.copy(CASES / "res_string_hand.spice", run / "run.spice")
-    shutil.copy(CASES / "spiceinit", run / ".spiceinit")
-
-    simulated = figure(run, "unit_ohm")
-
-    assert simulated == pytest.approx(resmodel.unit(0.69, 2.9), rel=0.005)
-    assert abs(resmodel.body(0.69, 2.9) / simulated - 1) > 0.01
+# Sizes where the body's length term, its width term with the current crowding
+# below 0.69 um, and the heads each weigh differently; the heads are 2 % of the
+# 0.69 by 2.9 um unit, 6 % of the 0.35 by 0.51 um one and a quarter of the 5.73 um one.
+@pytest.mark.parametrize("width, length", [(0.69, 2.9), (1.41, 5.8), (0.35, 0.51), (0.35, 2.0), (5.73, 0.51)])
+def test_unit_matches_model_card(tmp_path, width, length):
+    simulated = res_unit_ohm(tmp_path, width, length, "tt")
+    assert simulated == pytest.approx(resmodel.unit(width, length), rel=0.005)

@@ -1,30 +1,29 @@
-import math
-
 import pytest
+from conftest import res_unit_ohm
 
 from moonlit import resmodel
 
-WIDTH = 0.69
-LENGTH = 2.9
+# The kit's combined library selects the resistor corner by section: ll and lh
+# include the low resistor parameters, hh and hl the high ones, each with tt
+# devices. Both corners move the sheet and the head scale of res_xhigh_po.
+LOW = "ll"
+HIGH = "hh"
 
 
-def test_unit_and_ratio_sigma_by_hand():
-    effective_width = WIDTH - 0.056
-    body = 2000.0 * (LENGTH - 0.0592) / effective_width
-    head = 188.2 / (effective_width + 1.41)
-    body_sigma = 0.0464 / math.sqrt(WIDTH * LENGTH) * body
-    head_sigma = 0.063 / math.sqrt(WIDTH) * head
-    unit_sigma = math.sqrt(body_sigma ** 2 + 2 * head_sigma ** 2) / (body + 2 * head)
+# The 0.69 by 2.9 um unit is nearly all body and the 5.73 by 0.51 um one a quarter
+# heads. A head corner of 10 % for 12.5 % moves the wide unit by 0.76 %, and a sheet
+# corner of 14 % for 15 % moves the long one by 1.2 %, against the 0.03 % that
+# separates the hand value from ngspice here.
+@pytest.mark.parametrize("width, length", [(0.69, 2.9), (5.73, 0.51)])
+def test_band_matches_the_corners(tmp_path, width, length):
+    low = res_unit_ohm(tmp_path / "low", width, length, LOW)
+    nominal = res_unit_ohm(tmp_path / "nominal", width, length, "tt")
+    high = res_unit_ohm(tmp_path / "high", width, length, HIGH)
 
-    assert resmodel.unit(WIDTH, LENGTH) == pytest.approx(body + 2 * head, rel=1e-9)
-    assert resmodel.unit_sigma(WIDTH, LENGTH) == pytest.approx(unit_sigma, rel=1e-9)
-    assert resmodel.ratio_sigma(WIDTH, LENGTH) == pytest.approx(math.sqrt(2) * unit_sigma, rel=1e-9)
-
-
-@pytest.mark.parametrize("width, length", [(0.35, 0.5), (0.69, 2.9), (1.41, 5.8), (5.73, 20.0)])
-def test_band_holds_nominal(width, length):
-    low, high = resmodel.band(width, length)
-    assert low < resmodel.unit(width, length) < high
+    band = resmodel.band(width, length)
+    assert band[0] == pytest.approx(low, rel=0.002)
+    assert band[1] == pytest.approx(high, rel=0.002)
+    assert resmodel.unit(width, length) == pytest.approx(nominal, rel=0.002)
 
 
 BAD_SIZES = [(0.69, 0.0), (0.69, 0.05), (0.05, 2.9), (0.0, 2.9), (-0.69, 2.9)]

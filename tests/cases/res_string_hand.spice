@@ -1,15 +1,15 @@
-* hand check: the middle unit of a 16-unit res_xhigh_po string at 1.8 V
+* hand check: the second unit of a 4-unit res_xhigh_po string (res_hand), 10 mV a unit
+* The model's voltage coefficient moves a short wide unit by some 4 % at 0.45 V,
+* so the string is driven at 40 mV, where the hand equations hold.
 .include models.spice
 .include cell.spice
-.param vdd=1.8
-vtop t16 0 {vdd}
-xdut 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 0 res_string_16_l2p9
+vtop t4 0 0.04
+xdut 0 t1 t2 t3 t4 0 res_hand
 
 .control
-set num_threads=1
 op
 let current = -i(vtop)
-let unit = (v(t9) - v(t8)) / current
+let unit = (v(t2) - v(t1)) / current
 echo "unit_ohm = $&unit"
 .endc
 .end
