@@ -8,20 +8,21 @@ import pytest
 from conftest import library
 
 from moonlit import bins
+from moonlit.primitives.mos import nfet
 
 CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8"
 REFUSAL = "could not find a valid modelname"
 
-# (l, w) in um and whether ngspice runs the device. ngspice takes a bin as
+# (l, w) in um on both sides of the bins' edges. ngspice takes a bin as
 # lmin <= l < lmax and wmin <= w < wmax, so the upper ends are refused.
 SIZES = [
-    ((0.15, 0.42), True),
-    ((0.145, 0.42), False),
-    ((20.195, 1.0), True),
-    ((20.2, 1.0), False),
-    ((20.205, 1.0), False),
-    ((0.15, 1010.0), False),
+    (0.15, 0.42),
+    (0.145, 0.42),
+    (20.195, 1.0),
+    (20.2, 1.0),
+    (20.205, 1.0),
+    (0.15, 1010.0),
 ]
 
 
@@ -57,13 +58,12 @@ def ngspice_runs(tmp_path_factory):
     assert ngspice, "ngspice is not on PATH"
     library()
     root = tmp_path_factory.mktemp("bins")
-    sizes = [size for size, _ in SIZES]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda index: run_ngspice(ngspice, root / f"run{index}", sizes[index]),
-                                range(len(sizes))))
+        results = list(pool.map(lambda index: run_ngspice(ngspice, root / f"run{index}", SIZES[index]),
+                                range(len(SIZES))))
 
     verdicts = {}
-    for size, result in zip(sizes, results):
+    for size, result in zip(SIZES, results):
         output = result.stdout + result.stderr
         current = re.search(r"^drain_a = (\S+)", result.stdout, re.MULTILINE)
         if REFUSAL in output:
@@ -72,6 +72,7 @@ def ngspice_runs(tmp_path_factory):
             verdicts[size] = True
         else:
             pytest.fail(f"ngspice neither ran nor refused l={size[0]} w={size[1]}:\n{output}")
+    assert set(verdicts.values()) == {True, False}, f"the sizes do not straddle a bin edge: {verdicts}"
     return verdicts
 
 
@@ -82,14 +83,19 @@ def fresh_bins():
     bins.bins.cache_clear()
 
 
-# ngspice as the reference
+# moonlit against ngspice
 
-@pytest.mark.parametrize("size, accepted", SIZES, ids=[size_id(case[0]) for case in SIZES])
-def test_ngspice_verdict(ngspice_runs, size, accepted):
-    assert ngspice_runs[size] == accepted
+@pytest.mark.parametrize("size", SIZES, ids=size_id)
+def test_nfet_is_refused_exactly_where_ngspice_refuses(ngspice_runs, size):
+    length, width = size
+    if ngspice_runs[size]:
+        assert nfet(w=width, l=length).devices
+    else:
+        with pytest.raises(ValueError, match="model bin|kit minimum"):
+            nfet(w=width, l=length)
 
 
-@pytest.mark.parametrize("size", [case[0] for case in SIZES], ids=size_id)
+@pytest.mark.parametrize("size", SIZES, ids=size_id)
 def test_has_bin_agrees_with_ngspice(ngspice_runs, size):
     length, width = size
     assert bins.has_bin(NFET, width, length) == ngspice_runs[size]
