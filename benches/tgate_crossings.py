@@ -1,66 +1,81 @@
-"""The transmission gate of the multiplexer, schematic devices alone, at every crossing
-of process, temperature and supply; run outside CI with `python benches/tgate_crossings.py`.
+"""The multiplexer's transmission gate in its own testbench at every crossing of process,
+temperature and supply; run outside CI, after make, with `python benches/tgate_crossings.py`.
 
-Each crossing gets its own run folder under build/crossings/tgate and one
-single-threaded ngspice. It prints the worst on-resistance from 0.25 VDD to
-0.75 VDD and the off leakage with the gate's ends at 0.75 VDD and 0.25 VDD.
+Each crossing's deck is benches/tgate.spice with the process, temperature and supply
+after its title line and the schematic netlist of tgate_mux as the device under test.
+Every crossing has its own run folder under build/crossings/tgate and one
+single-threaded ngspice, two at a time. It prints each crossing's worst on-resistance
+and larger off leakage, then the worst crossing for each.
 """
 
 import itertools
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "tgate.spice"
+NETLIST = ROOT / "build" / "netlist" / "tgate_mux.spice"
+RUNS = ROOT / "build" / "crossings" / "tgate"
+WORKERS = 2
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 105)
 SUPPLIES = (1.62, 1.98)
 
-DECK = """* tgate crossing {process} {temp} C {vdd} V
-.lib {library} {process}
-.temp {temp}
-vvdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb en_b 0 0
-vin in 0 {half}
-vsense out held 0
-eout held offset in 0 1
-voffset offset 0 -0.01
-XN1 out en in 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
-XN2 out en in 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
-XP1 out en_b in vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
-XP2 out en_b in vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
-.control
-dc vin {low} {high} {step}
-let ron = 0.01 / abs(i(vsense)) / 1000
-let worst = vecmax(ron)
-echo "ron_max_kohm = $&worst"
-alter ven dc = 0
-alter venb dc = {vdd}
-alter vin dc = {high}
-alter voffset dc = -{half}
-op
-let leak = abs(i(vsense)) * 1e9
-echo "leak_na = $&leak"
-.endc
-.end
-"""
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def run(crossing, library, root):
+def inputs():
+    """The model library, the cell's netlist and the bench's text; a missing one is an error."""
+    root_of_kit = os.environ.get("PDK_ROOT")
+    if not root_of_kit:
+        raise RuntimeError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    library = Path(root_of_kit) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise RuntimeError(f"no model library at {library}")
+    if not NETLIST.is_file():
+        raise RuntimeError(f"{NETLIST} is missing; run make first")
+    if not BENCH.is_file():
+        raise RuntimeError(f"{BENCH} is missing")
+    if not shutil.which("ngspice"):
+        raise RuntimeError("ngspice is not on PATH")
+    return library, NETLIST, BENCH.read_text()
+
+
+def deck(bench, crossing, library, netlist):
+    """The bench for one crossing: its title line, the process, temperature and supply,
+    the cell's netlist, then the rest of the bench."""
     process, temp, vdd = crossing
-    folder = root / f"{process}_{temp}C_{vdd:.2f}V"
+    title, _, rest = bench.partition("\n")
+    if not rest.strip():
+        raise RuntimeError("the bench has nothing after its title line")
+    return (f"{title}\n"
+            f".lib {library} {process}\n"
+            f".temp {temp}\n"
+            f".param vdd={vdd}\n"
+            f".include {netlist}\n"
+            f"{rest}")
+
+
+def folder_name(crossing):
+    process, temp, vdd = crossing
+    return f"{process}_{temp}C_{vdd:.2f}V"
+
+
+def run(crossing, library, netlist, bench, root=RUNS):
+    folder = root / folder_name(crossing)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "run.spice").write_text(DECK.format(
-        process=process, temp=temp, vdd=vdd, library=library, half=round(0.5 * vdd, 4),
-        low=round(0.25 * vdd, 4), high=round(0.75 * vdd, 4), step=round(0.01 * vdd, 4)))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.spice").write_text(deck(bench, crossing, library, netlist))
     result = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True, text=True)
     if result.returncode:
-        raise RuntimeError(f"{folder}: ngspice failed\n{result.stdout[-2000:]}")
+        raise RuntimeError(f"{folder}: ngspice failed\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     ron, leak = parse(result.stdout, folder)
     return crossing, ron, leak
 
@@ -83,29 +98,34 @@ def parse(output, where):
     return figures["ron_max_kohm"], figures["leak_na"]
 
 
-def worst(results, index):
-    """The result whose figure at `index` (1 for Ron, 2 for leakage) is greatest."""
+def describe(crossing):
+    process, temp, vdd = crossing
+    return f"{process}, {temp} C, {vdd:.2f} V"
+
+
+def summary(results):
+    """A row for every crossing, then the crossing with the greatest of each figure."""
     if not results:
         raise RuntimeError("no crossing was run")
-    return max(results, key=lambda item: item[index])
+    lines = [f"{'process':8} {'temp':>5} {'vdd':>5} {'ron_max_kohm':>13} {'leak_na':>9}"]
+    for (process, temp, vdd), ron, leak in results:
+        lines.append(f"{process:8} {temp:>5} {vdd:>5.2f} {ron:>13.2f} {leak:>9.4f}")
+    crossing, ron, _ = max(results, key=lambda result: result[1])
+    lines.append(f"worst ron_max_kohm = {ron:.2f} at {describe(crossing)}")
+    crossing, _, leak = max(results, key=lambda result: result[2])
+    lines.append(f"worst leak_na = {leak:.4f} at {describe(crossing)}")
+    return "\n".join(lines)
 
 
 def main():
-    root_of_kit = os.environ.get("PDK_ROOT")
-    if not root_of_kit:
-        sys.exit("PDK_ROOT is not set")
-    library = Path(root_of_kit) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    root = Path("build") / "crossings" / "tgate"
+    try:
+        library, netlist, bench = inputs()
+    except RuntimeError as error:
+        sys.exit(str(error))
     crossings = list(itertools.product(PROCESSES, TEMPERATURES, SUPPLIES))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda crossing: run(crossing, library, root), crossings))
-    print(f"{'process':8} {'temp':>5} {'vdd':>5} {'ron_max_kohm':>13} {'leak_na':>9}")
-    for (process, temp, vdd), ron, leak in results:
-        print(f"{process:8} {temp:>5} {vdd:>5.2f} {ron:>13.2f} {leak:>9.4f}")
-    worst_ron = worst(results, 1)
-    worst_leak = worst(results, 2)
-    print(f"worst ron_max_kohm = {worst_ron[1]:.2f} at {worst_ron[0]}")
-    print(f"worst leak_na = {worst_leak[2]:.4f} at {worst_leak[0]}")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda crossing: run(crossing, library, netlist, bench), crossings))
+    print(summary(results))
 
 
 if __name__ == "__main__":
