@@ -123,7 +123,8 @@ def check_mos_size(kind, width, length, fingers, names=("w", "l", "fingers")):
     width = tech.size(width_name, width, wmin, tech.MAX_FINGER_WIDTH,
                       below=f", the kit minimum for {model}",
                       above=", the widest finger we draw (use more fingers)")
-    length = tech.size(length_name, length, lmin, lmax, below=f", the kit minimum for {model}")
+    length = tech.size(length_name, length, lmin, lmax, below=f", the kit minimum for {model}",
+                       above=f", the end of the longest model bin of {model}")
     if not bins.has_bin(model, width, length):
         raise ValueError(f"{width_name} {width} um, {length_name} {length} um has no model bin of {model} "
                          f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um, each upper end excluded)")

@@ -91,7 +91,6 @@ def figure(run, name):
     return float(found.group(1))
 
 
-
 def res_unit_ohm(run, width, length, section):
     """One unit of a 4-unit res_xhigh_po string drawn by moonlit, in ohm, from ngspice
     at the model library's `section` (tt, ll for low resistance, hh for high)."""

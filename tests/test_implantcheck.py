@@ -95,7 +95,7 @@ def test_every_built_cell_passes(tmp_path, capsys):
         diffs, taps, problems = implantcheck.check(*implantcheck.read(path))
         assert problems == [], cell.name
         assert taps >= 1, cell.name
-        assert (diffs > 0) == any("fet" in device[2] for device in cell.devices), cell.name
+        assert (diffs > 0) == any("fet" in device.model for device in cell.devices.values()), cell.name
     code, lines = run(paths, capsys)
     assert code == 0, lines
     assert len(lines) == len(paths)

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from moonlit import build
+from moonlit.primitives import resistor_array
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted((ROOT / "tests" / "cases").glob("*.spice"))
@@ -15,12 +16,14 @@ TIED = {
     "res_string_16_l2p9": {"t0": "0", "VSS": "0"},
     "res_string_8_l5p8": {"t0": "0", "VSS": "0"},
     "tgate_mux": {"VSS": "0"},
+    "res_hand": {"t0": "0", "VSS": "0"},
 }
 
 
 @pytest.fixture(scope="module")
 def pins():
-    return {cell.name: cell.pins for cell in build.cells()}
+    # the hand check's deck places a 4-unit string that its test builds
+    return {"res_hand": resistor_array.pins(4, "string"), **{cell.name: cell.pins for cell in build.cells()}}
 
 
 def instances(path, cells):
