@@ -12,6 +12,10 @@ vsense out held 0
 eout held offset in 0 1
 voffset offset 0 -0.01
 
+* ngspice's default gmin of 1e-12 S across each junction would read as about
+* 2 pA of leakage, more than the off gate leaks at tt
+.option gmin=1e-15
+
 * device under test
 xdut in out en en_b vdd 0 tgate_mux
 

@@ -1,10 +1,10 @@
-"""The tgate bench's own measurements, run on stand-ins for the gate whose answers are known."""
+"""The tgate testbench's own measurements, on stand-ins whose answers are known and on the gate's netlist."""
 
 import shutil
 from pathlib import Path
 
 import pytest
-from conftest import figure
+from conftest import figure, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -47,3 +47,12 @@ def test_leakage_is_the_greater_of_both_directions(tmp_path, anode, cathode):
     _, leak = run_bench(tmp_path, stand_in)
     forward = 1e-24 * 1e9 * (2.718281828 ** (0.5 * VDD / 0.025865) - 1)
     assert leak == pytest.approx(forward, rel=0.05)
+
+
+# With ngspice's default gmin each junction of the off gate would conduct about
+# 1 pA, and the bench would read 0.0016 nA or more at tt whatever the devices leak.
+def test_leakage_at_tt_is_the_devices_and_not_gmin(tmp_path):
+    netlist = ROOT / "build" / "netlist" / "tgate_mux.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make first"
+    _, leak = run_bench(tmp_path, f".lib {library()} tt\n{netlist.read_text()}")
+    assert 0 < leak < 0.0005
