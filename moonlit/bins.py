@@ -1,8 +1,8 @@
-"""Model bins of nfet_01v8 and pfet_01v8, read from the kit's continuous models.
+"""Model bins of nfet_01v8 and pfet_01v8, read from the PDK's continuous models.
 
 ngspice picks a BSIM4 bin by l and w of the instance (each finger is its own
 instance here), and stops with "could not find a valid modelname" where no bin
-holds the size. We read the bins from the kit rather than copy them, so a size
+holds the size. We read the bins from the PDK rather than copy them, so a size
 is refused exactly where ngspice would refuse it.
 """
 
@@ -20,7 +20,7 @@ def model_file():
         raise RuntimeError("PDK_ROOT is not set; it must hold sky130A")
     path = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
     if not path.is_file():
-        raise RuntimeError(f"no kit model file at {path}")
+        raise RuntimeError(f"no PDK model file at {path}")
     return path
 
 
@@ -50,7 +50,7 @@ def bins(model):
 
 
 def has_bin(model, width, length):
-    """True where a bin holds the size. Under the kit's ngbehavior=hsa, ngspice takes
+    """True where a bin holds the size. Under the PDK's ngbehavior=hsa, ngspice takes
     lmin <= l < lmax and the same for w (l = 20.195 um runs, 20.2 um does not)."""
     tolerance = 1e-6
     return any(lmin - tolerance <= length < lmax - tolerance and wmin - tolerance <= width < wmax - tolerance

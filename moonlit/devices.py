@@ -121,9 +121,9 @@ def check_mos_size(kind, width, length, fingers, names=("w", "l", "fingers")):
     lmin, lmax, wmin, wmax = bins.limits(model)
     fingers = tech.count(fingers_name, fingers, 1, tech.MAX_FINGERS)
     width = tech.size(width_name, width, wmin, tech.MAX_FINGER_WIDTH,
-                      below=f", the kit minimum for {model}",
+                      below=f", the PDK minimum for {model}",
                       above=", the widest finger we draw (use more fingers)")
-    length = tech.size(length_name, length, lmin, lmax, below=f", the kit minimum for {model}",
+    length = tech.size(length_name, length, lmin, lmax, below=f", the PDK minimum for {model}",
                        above=f", the end of the longest model bin of {model}")
     if not bins.has_bin(model, width, length):
         raise ValueError(f"{width_name} {width} um, {length_name} {length} um has no model bin of {model} "

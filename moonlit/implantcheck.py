@@ -1,6 +1,6 @@
 """Implant check: nsdm or psdm encloses every diff and tap shape of a GDS by its rule.
 
-The kit's KLayout deck has no nsd.5a, psd.5a, nsd.5b or psd.5b check, so an implant
+The PDK's KLayout deck has no nsd.5a, psd.5a, nsd.5b or psd.5b check, so an implant
 drawn short passes sign-off's DRC. Each merged diff or tap shape takes the implant
 that covers it, which must be exactly one of nsdm and psdm, and that implant must
 cover all of it and enclose it by the rule on every edge.
@@ -45,7 +45,7 @@ def check(layout, top):
             shape = db.Region(polygon)
             place = _place(polygon.bbox())
 
-            # The kit exempts the butting edge of diff against tap; we draw none, so we refuse it.
+            # The PDK exempts the butting edge of diff against tap; we draw none, so we refuse it.
             if not layers[other].interacting(shape).is_empty():
                 problems.append(f"{kind} at {place} touches {other}; "
                                 f"butting diff and tap are not handled by this check")

@@ -1,4 +1,4 @@
-"""Hand equations of the kit's res_xhigh_po model card, for limits and for checking benches.
+"""Hand equations of the PDK's res_xhigh_po model card, for limits and for checking benches.
 
 The body is the sheet resistance over the effective length and width, and each
 head adds a fixed resistance that falls with width. The resistor corners move

@@ -1,6 +1,6 @@
 """sky130A layers, grid and the periphery rule values the generators use.
 
-Each rule value carries the name it has in the kit's periphery rules, so drawing
+Each rule value carries the name it has in the PDK's periphery rules, so drawing
 code reads as the rule it keeps. Lengths are in um; `nm()` turns them into the
 1 nm database units of every layout we write.
 """
@@ -116,7 +116,7 @@ MAX_FINGER_WIDTH = 100.0
 MAX_FINGERS = 64
 
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-# The kit allows 0.5 um, but Magic applies poly.1a (0.35 um) to the body less
+# The PDK allows 0.5 um, but Magic applies poly.1a (0.35 um) to the body less
 # 0.08 um at each end, so a shorter unit fails its DRC.
 XHIGH_PO_MIN_LENGTH = 0.51
 

@@ -56,7 +56,7 @@ def build(tmp_path):
 
 
 def library():
-    """The kit's combined model library; a missing PDK_ROOT fails the test."""
+    """The PDK's combined model library; a missing PDK_ROOT fails the test."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set; it must point at the folder that holds sky130A")

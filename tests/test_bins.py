@@ -91,7 +91,7 @@ def test_nfet_is_refused_exactly_where_ngspice_refuses(ngspice_runs, size):
     if ngspice_runs[size]:
         assert nfet(w=width, l=length).devices
     else:
-        with pytest.raises(ValueError, match="model bin|kit minimum|widest finger"):
+        with pytest.raises(ValueError, match="model bin|PDK minimum|widest finger"):
             nfet(w=width, l=length)
 
 

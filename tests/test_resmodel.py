@@ -3,7 +3,7 @@ from conftest import res_unit_ohm
 
 from moonlit import resmodel
 
-# The kit's combined library selects the resistor corner by section: ll and lh
+# The PDK's combined library selects the resistor corner by section: ll and lh
 # include the low resistor parameters, hh and hl the high ones, each with tt
 # devices. Both corners move the sheet and the head scale of res_xhigh_po.
 LOW = "ll"
