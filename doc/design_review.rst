@@ -1,12 +1,20 @@
 Design review
 =============
 
-The plan's review, made before any design work, found seven faults in it
-(findings R1 to R7), and the plan now carries a fix for each. The table below
-gives the case that fails without the fix, the fix itself and the test or run
-that is meant to catch the fault if it returns. Step numbers are those of the
-plan's order of work. Steps 1 to 3 are built, so most of these tests are still
-to be written, and each of them is marked with the step that builds it.
+The reference divides VDD with one res_xhigh_po ladder tapped symmetrically
+about VDD/2, selects a tap pair for the gain code with two 8:1 transmission
+gate multiplexers, and drives vrefp and vrefn into 10 pF with two two-stage
+Miller buffers. Its bias is a beta multiplier on the same resistor units, and
+one pd input turns the string, bias and buffers off. The primitives of the
+library (resistor arrays, MOS devices, the transmission gate, guard rings)
+are its building blocks.
+
+The plan of this design was reviewed before any design work, and it now
+carries a fix for each of the seven faults that the review found (findings R1
+to R7). The table gives the case that fails without the fix, the fix and the
+test or run that catches the fault if it returns. Step numbers are those of
+the plan's order of work. Steps 1 to 3 are built, so the tests of later steps
+are marked with the step that builds them.
 
 .. list-table:: Findings of the plan's review
    :header-rows: 1
@@ -20,7 +28,7 @@ to be written, and each of them is marked with the step that builds it.
    * - R1. Loop probe cannot be placed in the extracted vref
      - In the flat extraction of vref each buffer's output and inverting input
        are a single net, and the Tian probe needs a source between them. The
-       loop bench then prints no phase margin, both phase-margin rows fail at
+       loop testbench then prints no phase margin, both phase-margin rows fail at
        every corner, and the miller_half fault can never turn a passing row
        into a failing one.
      - high
@@ -29,7 +37,7 @@ to be written, and each of them is marked with the step that builds it.
        and placed unchanged in vref. The probe sits between out and inn, with
        10 pF on out and the input fed from the code 0 and code 7 tap voltages
        through the tap resistance.
-     - The loop bench on both extracted buffer cells at every locked corner,
+     - The loop testbench on both extracted buffer cells at every locked corner,
        not built yet (step 8). The miller_half ``[[fault]]`` entry, not built
        yet (step 9).
    * - R2. Segment-short fault hides inside the 0.25 dB gain rows
@@ -45,7 +53,7 @@ to be written, and each of them is marked with the step that builds it.
        at or below 500, so the fault moves its most sensitive code by at least
        twice that limit, and it prints this catch margin. The fault names
        spec:gain_k7_nominal, or the code the search reports as most moved.
-     - The nominal rows are in the locked limits. The gain bench that prints
+     - The nominal rows are in the locked limits. The gain testbench that prints
        them is not built yet (step 6 on the schematic, step 9 extracted). The
        ladder test that the chosen counts move some code by at least 0.12 dB
        under the fault is not built yet (step 6). The segment_short
@@ -66,7 +74,7 @@ to be written, and each of them is marked with the step that builds it.
        checks Vds above 4 UT for every device at ss, sf and fs, -40 C and
        1.62 V, at codes 0 and 7, with threshold voltages from the kit models.
      - A sizing test of the headroom check, in which a case just past 4 UT
-       must fail, not built yet (step 6). The gain and settle benches at
+       must fail, not built yet (step 6). The gain and settle testbenches at
        ss_n40C_1v62_rchigh, sf_n40C_1v62_rchigh and fs_n40C_1v62_rchigh, not
        built yet (steps 6 and 9). The crossing run, not built yet (step 10).
    * - R4. Ring check misses a removed inner ring and rejects shared rings
@@ -101,7 +109,7 @@ to be written, and each of them is marked with the step that builds it.
        at the capacitor-low corners and includes the first-stage doublet.
      - A sizing test that compares the predicted gm of one device with an
        ngspice .op of the same device, close enough to catch a factor of two,
-       not built yet (step 6). The loop bench at every locked corner, not
+       not built yet (step 6). The loop testbench at every locked corner, not
        built yet (steps 8 and 9).
    * - R6. vrefn buffer misses the settling row at the slow corner
      - At ss_n40C_1v62_rchigh the vrefn pfet input gives only 1.20 to 1.50 uS
@@ -112,7 +120,7 @@ to be written, and each of them is marked with the step that builds it.
      - Each buffer has a Cc chosen from its own gm1 for the same time
        constant as vrefp (about 1.8 pF for vrefn). The settling budget is
        worked for each buffer at the slow corner.
-     - The settle bench at ss_n40C_1v62_rchigh for both outputs, not built
+     - The settle testbench at ss_n40C_1v62_rchigh for both outputs, not built
        yet (step 9). A sizing test that the predicted settling time at that
        corner is below the limit, not built yet (step 6).
    * - R7. CI would run the crossing configuration
@@ -134,7 +142,7 @@ Smaller points
 --------------
 
 The review also corrected three smaller points in the plan. The first now has
-a bench of its own.
+a testbench of its own.
 
 .. list-table:: Smaller points fixed in the plan
    :header-rows: 1
@@ -148,13 +156,13 @@ a bench of its own.
        strong drive, not both. Ron is therefore 7 to 90 kohm at -40 C, which
        is still small next to the 1 Mohm tap resistance and only adds a time
        constant at the tap node.
-     - The tgate bench of signoff/primitives.toml sweeps the input from
+     - The tgate testbench of signoff/primitives.toml sweeps the input from
        0.25 VDD to 0.75 VDD on the extracted gate. Its worst point is mid-rail,
        where neither device has strong drive, so the gate of the multiplexer
        was widened to two 2.5 um fingers of each type to hold the
        tgate_ron_kohm row (400 kohm) at ss_n40C_1v62_rchigh. The 7 to
        90 kohm of the plan holds only inside each multiplexer's own range.
-       The settle bench is not built yet (step 6 on the schematic, step 9
+       The settle testbench is not built yet (step 6 on the schematic, step 9
        extracted).
    * - Power-down nfet width
      - The power-down nfet is about 2 um wide, to keep its on-resistance
@@ -166,40 +174,113 @@ a bench of its own.
      - A minimum-length pfet_01v8 leaks about 8 nA at ff and 105 C, nearly
        the whole 10 nA stretch row, so the decoder and the power-down
        switches use longer channels.
-     - The powerdown bench against the powerdown_current row at the ff,
+     - The powerdown testbench against the powerdown_current row at the ff,
        105 C corners, not built yet (step 6 on the schematic, step 9
        extracted).
 
-Second review of the plan
--------------------------
+Later findings
+--------------
 
-A second read of the plan gave two more cases. Both concern parts of vref that
-are not drawn yet, so neither could be simulated. Each stands in
-signoff/pending until its bench exists.
+Nine more findings came after the review, from a second reading of the plan
+and from trying the first signed-off cells. L3 and L4 concern the primitives
+and are covered now. The others concern parts of vref that are not drawn yet,
+and their rows stand in signoff/pending until their testbenches exist.
 
-.. list-table:: Cases of the second review
+.. list-table:: Later findings
    :header-rows: 1
-   :widths: 25 40 35
+   :widths: 14 30 8 28 30
 
-   * - Case
-     - Rule for the part
-     - Coverage
-   * - No bench starts the bias from zero current
-     - The beta-multiplier has a second stable state at zero current, and an
-       operating point can land on the live state without the start-up
-       branch. A transient bench on the extracted vref must ramp VDD from
-       discharged nodes, then assert and release pd, at every corner and at
-       1.62 V and -40 C, and both outputs must reach their code values
-       within a stated time.
-     - vref:spec:startup_us in signoff/pending, not built yet (steps 8
-       and 9).
-   * - The loop bench does not use the reference's own bias
-     - With a fixed 100 nA in the loop bench, the bias of vref at ff, 105 C,
-       res low (about 1.8 times that) is missed. gm1 follows the current in
-       weak inversion but gm2 of the moderately inverted second stage does
-       not, and the phase margin in vref reads about 3 deg below the bench.
-       The bias generator is a signed-off cell of its own, extracted, and it
-       drives ibias in the loop bench at the same corner.
-     - vref:spec:phase_margin_vrefp in signoff/pending, not built yet
-       (step 8).
-
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. Nothing tests start-up
+     - Every vref testbench starts from an operating point, and an .op solve
+       can land on the live state of the beta multiplier even when its
+       start-up branch never works. All rows would pass with a dead
+       reference.
+     - high
+     - A startup testbench ramps VDD from discharged nodes, then asserts and
+       releases pd, with own rows startup_ramp and startup_pd of 50 us each.
+     - The startup testbench on the schematic (step 6) and on the extracted
+       vref at every locked corner (step 9), not built yet.
+   * - L2. The loop testbench with a fixed ibias reads the phase margin high
+     - At ff, 105 C and res low the bias is 1.8 times its typical value. gm1
+       follows it fully and gm2 of the moderately inverted second stage does
+       not, so a buffer that shows 56 deg with a fixed 100 nA has about
+       53 deg in vref.
+     - medium
+     - vref_bias is a signed-off cell and drives ibias of the buffer cells in
+       the loop, settle and startup testbenches.
+     - The loop testbench on the extracted buffer cells with the extracted
+       bias cell (step 8), not built yet.
+   * - L3. LVS cannot see a missing dummy
+     - The outer end dummy of res_string_8_l5p8 deleted from its GDS still
+       gives "12 devices and 10 ports match" in LVS, and the ring check
+       passes. Dummies have every terminal on one net and netgen drops them
+       from the comparison.
+     - medium
+     - The device count check (``make check-devices``, moonlit/devicecount.py)
+       counts the drawn devices of each kind, dummies included, against each
+       cell's netlist. The row primitives:lvs:dummies of signoff/pending,
+       whose reason starts with 'tool:', records the gap in LVS.
+     - tests/test_devicecount.py: a dummy removed at either end and one unit
+       removed must fail. The dummy_removed_primitive ``[[fault]]`` of
+       signoff/primitives.toml draws a string without its last dummy and
+       must fail ``make check-devices``.
+   * - L4. DRC passes an implant enclosure below the rule
+     - The nsdm of nfet_w2_l0p5_f4 moved by 25 nm, so that it encloses the
+       diffusion by 0.100 um where nsd.5a asks 0.125 um, passes drc. The
+       PDK's KLayout deck has no check of nsd.5a, psd.5a, nsd.5b or psd.5b.
+     - low
+     - The implant check (``make check-implants``, moonlit/implantcheck.py)
+       measures the enclosure of every diff and tap by its implant in every
+       built cell. The row primitives:drc:implants of signoff/pending, whose
+       reason starts with 'tool:', records the gap in DRC.
+     - tests/test_implantcheck.py: 0.120 um fails and 0.125 um passes for
+       each of nsd.5a, psd.5a, nsd.5b and psd.5b. The implant_short_primitive
+       ``[[fault]]`` draws every MOS implant 25 nm short on one side and must
+       fail ``make check-implants``.
+   * - L5. The fault build would write over the sizes file it patches
+     - If ``make`` regenerated sizes/vref.toml from the design code, a
+       fault's copy would get the healthy counts back, and segment_short and
+       miller_half would never be caught.
+     - high
+     - The design code writes build/sizes/vref.toml, a test compares it with
+       the committed file, and ``make`` only reads the committed one.
+     - Both sizes-file faults caught on the schematic (step 6b) and on the
+       layout (step 9), not built yet.
+   * - L6. Drawn schematics would not follow the sizes file
+     - With Cc typed into the buffer schematic, miller_half.patch leaves the
+       netlisted vref_buffer_p at about 2.0 pF and the phase margin at about
+       61 deg, so the fault is missed.
+     - high
+     - ``make`` writes a parameter include from the sizes file, and every
+       schematic other than the generated ladder takes its sizes from it.
+     - The miller_half fault on the schematic (step 6b) and a test of the
+       evaluated netlist against the sizes file, not built yet.
+   * - L7. A bias that never restarts after pd is invisible
+     - Under pd nothing drives the outputs, which hold their value on 10 pF
+       (0.4 mV of droop in 50 us at ff, 105 C). If start-up fails after a
+       release, both outputs still read within 1 mV and startup_pd passes.
+     - high
+     - pd also pulls each buffer's output to a rail, and a planted patch
+       that disables the start-up branch must fail the start-up rows.
+     - startup_off.patch (step 6b on the schematic, step 9 on the layout),
+       not built yet.
+   * - L8. The start-up rows compared against ideal code values
+     - Quantisation, off-gate leakage and the systematic budget each exceed
+       1 mV per output, so a design meeting every gain row would miss both
+       start-up rows.
+     - medium
+     - Each output is measured against its own settled value at the end of a
+       long hold in the same run.
+     - The startup testbench (step 6b), not built yet.
+   * - L9. The slowest settling case is outside CI
+     - The study's worst settling, 15.3 us for vrefn, is at fs, -40 C,
+       1.98 V, which no locked corner covers.
+     - low
+     - An own settling row for both outputs at fs_n40C_1v62_rchigh with its
+       supply at 1.98 V.
+     - That row in signoff/vref.toml (step 6b), not built yet.
