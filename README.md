@@ -11,15 +11,24 @@ p-tap ring, nfet_01v8 and pfet_01v8 with fingers (each in a p-tap ring or an n-w
 ring with a closed n-tap), and the transmission gate with its optional control
 inverter. Common-centroid pairs and mirrors and MIM arrays follow.
 
-| Call | Cell |
-|---|---|
-| `resistor_array(units, width, length, dummies, connection)` | res_xhigh_po units in a row, dummies on VSS, p-tap ring |
-| `mos.nfet(w, l, fingers, gate)`, `mos.pfet(...)` | one device in its ring; ports D G S and VSS or VDD |
-| `tgate(wn, wp, l, fingers_n, fingers_p, inverter)` | ports in, out, en, en_b (en alone with the inverter), VDD, VSS |
+| Call | Cell | Pins, in order |
+|---|---|---|
+| `resistor_array(units, width, length, dummies, connection)` | res_xhigh_po units in a row, dummies on VSS, p-tap ring | t0 ... tN, VSS (string) or a1, b1 ... aN, bN, VSS (independent) |
+| `mos.nfet(w, l, fingers, gate)`, `mos.pfet(...)` | one device in its ring | D, G, S, then VSS or VDD |
+| `tgate(wn, wp, l, fingers_n, fingers_p, inverter)` | nfet and pfet in parallel, with the control inverter where asked | in, out, en, en_b, VDD, VSS (no en_b with the inverter) |
 
-Sizes are refused with a ValueError that names the argument: an xhigh_po width
-other than the kit's, an l or w below the kit minimum or with no model bin of the
-kit's nfet_01v8 or pfet_01v8, a value off the 5 nm grid, a count below one.
+Each cell declares its pin order once, and its subcircuit and every testbench follow
+it. A default cell name carries every argument that changes the layout (for example
+`res_string_16_w0p69_l2p9_d1` or `nfet_w2_l0p5_f4_bottom`), and the build refuses two
+cells of one name.
+
+Bad arguments are refused with a ValueError that begins with the caller's argument
+name (`wn`, `inverter_l`, `fingers_p` and so on): a value that is not a finite number,
+an xhigh_po width other than the PDK's, a unit shorter than 0.51 um (Magic's DRC fails
+0.5 and 0.505 um), an l or w below the PDK minimum or with no model bin of nfet_01v8 or
+pfet_01v8, a value off the 5 nm grid, a count below one, and inverter sizes for a gate
+without an inverter. Sizes stop where a designer would place more cells instead: 1000
+units, 4 dummies at each end, 100 um of unit length, 100 um a finger and 64 fingers.
 
 ## Example
 
@@ -27,8 +36,8 @@ kit's nfet_01v8 or pfet_01v8, a value off the 5 nm grid, a count below one.
 from moonlit.primitives.resistor_array import resistor_array
 
 cell = resistor_array(units=16, width=0.69, length=2.9, dummies=1, connection="string")
-cell.write_gds("build/gds/res_string_16.gds")
-cell.write_spice("build/netlist/res_string_16.spice")
+cell.write_gds(f"build/gds/{cell.name}.gds")
+cell.write_spice(f"build/netlist/{cell.name}.spice")
 ```
 
 A string has a met1 port at every junction (t0 to t16 here) and VSS on the ring.
@@ -42,7 +51,7 @@ body length. The netlist gives each unit and each dummy the same name, w and l.
 On a fresh machine, from the top of a clone:
 
     make          # makes .venv, installs the package, builds build/gds and build/netlist
-    make test     # pytest, the ring check, signoff run signoff/primitives.toml, then signoff/pending
+    make test     # pytest, the layout checks, signoff run signoff/primitives.toml, then signoff/pending
 
 `make` builds a virtual environment in .venv from `$PYTHON_EXE` with
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
@@ -54,19 +63,22 @@ and pytest into it with pip.
 |---|---|
 | `signoff` | the project's sign-off: DRC on the kit's full deck, Magic extraction, netgen LVS and the characterisation rows. Only a last line of SIGNOFF PASS is signed off. |
 | KLayout with its Python module (`$PYTHON_EXE`) | the layout generators |
-| ngspice 45 | benches and tests |
+| ngspice 45 | testbenches and tests |
 | Magic 8.3 and netgen | extraction and LVS, run by `signoff` |
 | xschem | schematics and testbenches of the reference |
-| `$PDK_ROOT` with sky130A | models, DRC deck and Magic technology |
+| `$PDK_ROOT` with sky130A | the PDK: models, DRC deck and Magic technology |
 
-## Ring check
+## Layout checks
 
-Extraction gives only R and C, so a guard ring that is missing or open never shows
-in LVS. `make check-rings` runs moonlit/ringcheck.py on every GDS in build/gds. It
-finds nfets, pfets, resistors and MIM capacitors from the drawn layers and fails
-when one is not in a closed ring of its own kind, or when that ring has a gap in
-its tap, li1 or contacts. It prints one line per cell, and for a failure the
-device's place in um and the reason.
+Three checks of our own read every GDS in build/gds, because sign-off cannot see
+what they look for. Each prints one line per cell, and for a failure the place in
+um and the reason.
+
+| Target | Fails when |
+|---|---|
+| `make check-rings` | an nfet, pfet, resistor or MIM capacitor is not in a closed ring of its own kind, or that ring has a gap in its tap, li1 or contacts (extraction gives only R and C) |
+| `make check-devices` | the drawn devices of a kind, dummies included, differ in number from the cell's netlist (LVS drops dummies, whose terminals are on one net) |
+| `make check-implants` | nsdm or psdm encloses a diff or tap by less than nsd.5a, psd.5a, nsd.5b or psd.5b (the PDK's KLayout deck has no such check) |
 
 ## Sign-off
 
