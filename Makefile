@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test pytest check-rings signoff pending print-configs clean
+.PHONY: all install build test pytest check-rings check-devices signoff pending print-configs clean
 
 all: build
 
@@ -29,6 +29,10 @@ pytest: build
 check-rings: build
 	$(PYTHON) -m moonlit.ringcheck build/gds/*.gds
 
+# Every kind of device drawn as often as the netlist lists it, dummies included.
+check-devices: build
+	$(PYTHON) -m moonlit.devicecount build/gds/*.gds
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -42,6 +46,7 @@ test: build
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-devices || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -44,7 +44,7 @@ class Layers:
         return region
 
 
-def _devices(layers):
+def find_devices(layers):
     """(kind, polygon of the device, polygon of its body) for every device drawn."""
     found = []
     diff = layers["diff"]
@@ -105,7 +105,7 @@ def check(layout, top):
         region.merge()
     holes = {ring: _holes(region) for ring, region in taps.items()}
 
-    devices = _devices(layers)
+    devices = find_devices(layers)
     placed = []
     problems = []
     for kind, shape, body in devices:
