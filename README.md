@@ -42,7 +42,7 @@ body length. The netlist gives each unit and each dummy the same name, w and l.
 On a fresh machine, from the top of a clone:
 
     make          # makes .venv, installs the package, builds build/gds and build/netlist
-    make test     # pytest, the ring check, signoff run signoff/primitives.toml, then signoff/pending
+    make test     # pytest, the ring and device count checks, signoff run signoff/primitives.toml, then signoff/pending
 
 `make` builds a virtual environment in .venv from `$PYTHON_EXE` with
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
@@ -67,6 +67,16 @@ finds nfets, pfets, resistors and MIM capacitors from the drawn layers and fails
 when one is not in a closed ring of its own kind, or when that ring has a gap in
 its tap, li1 or contacts. It prints one line per cell, and for a failure the
 device's place in um and the reason.
+
+## Device count check
+
+netgen leaves out of LVS every device whose terminals all sit on one net, so a
+dummy that is missing from a layout still matches. `make check-devices` runs
+moonlit/devicecount.py on every GDS in build/gds. It counts the nfet and pfet gate
+fingers, resistor units and MIM plates that the ring check finds, dummies included,
+and fails when the count of any kind differs from the device lines of the cell's
+netlist in build/netlist. A netlist line that it cannot read, or a model of no known
+kind, is an error.
 
 ## Sign-off
 
