@@ -140,3 +140,17 @@ Ring check
 tests/faults/ring_removed_primitive.patch, which draws the resistor array without
 its p-tap ring, makes it fail with "not inside a closed p-tap ring" in the same
 sign-off run.
+
+Device count check
+------------------
+
+netgen leaves a device whose terminals all sit on one net out of LVS, so the
+dummies of the resistor arrays are never compared. With the outer right dummy of
+res_string_8_l5p8 (its poly from x = 13.09 to 13.78 um) deleted from the GDS, lvs
+still reported "12 devices and 10 ports match" and the ring check passed.
+``make check-devices`` counts the nfet and pfet gate fingers, resistor units and MIM
+plates of every cell, dummies included, and compares the count of each kind with
+the cell's netlist. It passes every cell above, and the planted fault
+tests/faults/dummy_removed_primitive.patch, which leaves the last end dummy of the
+resistor array out of the layout but keeps it in the netlist, makes it fail with
+"device counts differ" in the same sign-off run.

@@ -106,7 +106,8 @@ def listed(path, cell):
                 raise CountError(f"{path} line {number}: cannot parse '{' '.join(words)}'")
             subcircuit = words[1]
         elif card == ".ends":
-            if subcircuit is None or closed or len(words) > 2 or words[1:] not in ([], [subcircuit]):
+            ending = [word.lower() for word in words[1:]]
+            if subcircuit is None or closed or ending not in ([], [subcircuit.lower()]):
                 raise CountError(f"{path} line {number}: cannot parse '{' '.join(words)}'")
             closed = True
         elif card[0] in "xm":

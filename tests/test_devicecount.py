@@ -113,8 +113,9 @@ def test_netlist_folder_can_be_named(cells, tmp_path, capsys):
     (NFET_LINE, NFET_LINE.replace(" w=", "\n+ w=")),
     (PFET_LINE, PFET_LINE.replace(" sky130", "\n+ sky130")),
     (PFET_LINE, PFET_LINE.replace(" VDD ", "\n+VDD\n+ ")),
-], ids=["parameters", "model", "nodes_and_model"])
-def test_continuation_lines_are_joined(old, new, cells, tmp_path, capsys):
+    (f".ends {TGATE}", f".ENDS {TGATE.upper()}"),
+], ids=["parameters", "model", "nodes_and_model", "upper_case_ends"])
+def test_netlist_forms_are_read(old, new, cells, tmp_path, capsys):
     gds = write(cells[TGATE], tmp_path)
     edit_netlist(gds, old, new)
     assert run([gds], capsys) == (0, [expected_pass(cells[TGATE])])
