@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test pytest check-rings check-implants signoff pending print-configs clean
+.PHONY: all install build test pytest check-rings check-devices check-implants signoff pending print-configs clean
 
 all: build
 
@@ -29,7 +29,11 @@ pytest: build
 check-rings: build
 	$(PYTHON) -m moonlit.ringcheck build/gds/*.gds
 
-# Every diff and tap of every built layout enclosed by its nsdm or psdm, by the kit's rule.
+# Every kind of device drawn as often as the netlist lists it, dummies included.
+check-devices: build
+	$(PYTHON) -m moonlit.devicecount build/gds/*.gds
+
+# Every diff and tap of every built layout enclosed by its nsdm or psdm, by the PDK's rule.
 check-implants: build
 	$(PYTHON) -m moonlit.implantcheck build/gds/*.gds
 
@@ -46,6 +50,7 @@ test: build
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory check-devices || status=1; \
 	$(MAKE) --no-print-directory check-implants || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -61,7 +61,7 @@ and pytest into it with pip.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: DRC on the kit's full deck, Magic extraction, netgen LVS and the characterisation rows. Only a last line of SIGNOFF PASS is signed off. |
+| `signoff` | the project's sign-off: DRC on the PDK's full deck, Magic extraction, netgen LVS and the characterisation rows. Only a last line of SIGNOFF PASS is signed off. |
 | KLayout with its Python module (`$PYTHON_EXE`) | the layout generators |
 | ngspice 45 | testbenches and tests |
 | Magic 8.3 and netgen | extraction and LVS, run by `signoff` |
