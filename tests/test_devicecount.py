@@ -86,7 +86,7 @@ def erase_column(gds, box, layers=None):
 
 
 def expected_pass(cell):
-    counts = Counter(devicecount.model_kind(model) for _, _, model, _ in cell.devices)
+    counts = Counter(devicecount.model_kind(device.model) for device in cell.devices.values())
     listed = ", ".join(f"{kind} {counts[kind]}" for kind in devicecount.KINDS if counts[kind])
     return f"{cell.name}: pass, drawn as listed: {listed}"
 
@@ -183,13 +183,14 @@ def test_kind_drawn_but_never_listed_fails(cells, tmp_path, capsys):
 
 def mim_pair():
     """Two cap_mim_m3_1 plates side by side, each listed."""
-    cell = Cell("mim_pair")
+    cell = Cell("mim_pair", pins=["top", "bottom"])
     for number, x in enumerate((0.0, 6.0), start=1):
         draw.rect(cell, "met3", x - 0.2, -0.2, x + 4.2, 4.2)
         draw.rect(cell, "capm", x, 0.0, x + 4.0, 4.0)
         cell.add_device(f"XC{number}", ("top", "bottom"), "sky130_fd_pr__cap_mim_m3_1", w=4.0, l=4.0)
     draw.rect(cell, "met1", -0.2, -1.0, 10.2, -0.5)
     cell.add_port("bottom", "met1", draw.box(-0.2, -1.0, 10.2, -0.5))
+    cell.add_port("top", "met1", draw.box(-0.2, 4.5, 10.2, 5.0))
     return cell
 
 
@@ -207,7 +208,7 @@ def test_nothing_drawn_fails(cells, tmp_path, capsys):
 
 
 def test_no_device_fails(tmp_path, capsys):
-    cell = Cell("ring_only")
+    cell = Cell("ring_only", pins=["VSS"])
     rings.ptap_ring(cell, 0.0, 0.0, 3.0, 3.0)
     gds = write(cell, tmp_path)
     assert run([gds], capsys) == (1, ["ring_only: FAIL no device drawn or listed, so nothing was compared"])
