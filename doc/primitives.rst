@@ -178,8 +178,8 @@ The gate cells are extracted with their wiring resistance (parasitics "rc"),
 which adds about 0.13 kohm at ff and nothing that matters at the slow corner.
 tests/test_tgate_ron.py compares the extracted gate with the PDK devices alone at
 mid-rail at tt (within 5 %). It also removes the layout's own pfets, then its own
-nfets, from the extracted netlist. In the extraction of the sign-off run above, at
-0.45 V the nfets alone give the Ron of the whole gate (305.4 ohm) and the pfets
+nfets, from the extracted netlist. In the extraction that ``signoff extract`` made
+at commit e6a89b5, at 0.45 V the nfets alone give the Ron of the whole gate (305.4 ohm) and the pfets
 alone 35 Mohm, and at 1.35 V the pfets alone give the whole gate's 1383 ohm and the
 nfets alone 235 Mohm. So the nfets carry the low end and the pfets the high one.
 
