@@ -13,7 +13,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from moonlit import ringcheck
+from moonlit import gdsfile, ringcheck
 
 KINDS = ("nfet", "pfet", "resistor", "capacitor")
 MODELS = {
@@ -135,7 +135,7 @@ def listed(path, cell):
 
 def compare(gds, netlists=None):
     """(cell name, drawn counts, listed counts) of one GDS and its netlist."""
-    layout, top = ringcheck.read(gds)
+    layout, top = gdsfile.read(gds)
     folder = Path(netlists) if netlists else Path(gds).parent.parent / "netlist"
     return top.name, drawn(layout, top), listed(folder / f"{top.name}.spice", top.name)
 
@@ -163,7 +163,7 @@ def main(argv=None):
     for path in args.gds:
         try:
             cell, found, expected = compare(path, args.netlists)
-        except (ringcheck.RingError, CountError) as error:
+        except (gdsfile.LayoutError, CountError) as error:
             print(f"device count: ERROR {error}")
             failed = True
             continue

@@ -8,18 +8,13 @@ cover all of it and enclose it by the rule on every edge.
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from moonlit import tech
+from moonlit import gdsfile, tech
 
 RULES = {("diff", "nsdm"): "nsd.5a", ("diff", "psdm"): "psd.5a",
          ("tap", "nsdm"): "nsd.5b", ("tap", "psdm"): "psd.5b"}
-
-
-class ImplantError(Exception):
-    """A file that cannot be checked: missing, empty, garbled or without one top cell."""
 
 
 def _region(layout, top, name):
@@ -68,46 +63,20 @@ def check(layout, top):
     return counts["diff"], counts["tap"], problems
 
 
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ImplantError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise ImplantError(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ImplantError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise ImplantError(f"{path}: {len(tops)} top cells, where one is needed")
-    return layout, tops[0]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fails when nsdm or psdm encloses a diff or tap shape by less than its rule.")
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     args = parser.parse_args(argv)
-    failed = False
-    for path in args.gds:
-        try:
-            layout, top = read(path)
-            diffs, taps, problems = check(layout, top)
-        except ImplantError as error:
-            print(f"implant check: ERROR {error}")
-            failed = True
-            continue
-        if not diffs and not taps:
-            print(f"{top.name}: FAIL no diff or tap found, so nothing was checked")
-            failed = True
-        elif problems:
-            for problem in problems:
-                print(f"{top.name}: FAIL {problem}")
-            failed = True
-        else:
-            print(f"{top.name}: pass, {diffs} diff and {taps} tap shapes enclosed by their implants")
-    return 1 if failed else 0
+    return gdsfile.run("implant check", args.gds, judge)
+
+
+def judge(layout, top):
+    diffs, taps, problems = check(layout, top)
+    if not diffs and not taps:
+        return ["FAIL no diff or tap found, so nothing was checked"], False
+    if problems:
+        return [f"FAIL {problem}" for problem in problems], False
+    return [f"pass, {diffs} diff and {taps} tap shapes enclosed by their implants"], True
 
 
 if __name__ == "__main__":

@@ -10,19 +10,14 @@ and mcons unbroken all the way round.
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from moonlit import tech
+from moonlit import gdsfile, tech
 
 REACH = 5.0          # greatest gap from a ring's inner edge to its device group, um
 BAND = 1.0           # how far outside a hole the ring's layers are looked for, um
 CONTACT_GAP = 0.5    # greatest gap between neighbouring cuts along a ring, um
-
-
-class RingError(Exception):
-    """A file that cannot be checked: missing, empty, garbled or without one top cell."""
 
 
 def _um(value):
@@ -145,46 +140,20 @@ def check(layout, top):
     return devices, problems
 
 
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise RingError(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise RingError(f"{path}: {len(tops)} top cells, where one is needed")
-    return layout, tops[0]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fails when a device of a GDS lacks a closed guard ring.")
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     args = parser.parse_args(argv)
-    failed = False
-    for path in args.gds:
-        try:
-            layout, top = read(path)
-            devices, problems = check(layout, top)
-        except RingError as error:
-            print(f"ring check: ERROR {error}")
-            failed = True
-            continue
-        if not devices:
-            print(f"{top.name}: FAIL no device found, so nothing was checked")
-            failed = True
-        elif problems:
-            for problem in problems:
-                print(f"{top.name}: FAIL {problem}")
-            failed = True
-        else:
-            print(f"{top.name}: pass, {len(devices)} devices in closed rings")
-    return 1 if failed else 0
+    return gdsfile.run("ring check", args.gds, judge)
+
+
+def judge(layout, top):
+    devices, problems = check(layout, top)
+    if not devices:
+        return ["FAIL no device found, so nothing was checked"], False
+    if problems:
+        return [f"FAIL {problem}" for problem in problems], False
+    return [f"pass, {len(devices)} devices in closed rings"], True
 
 
 if __name__ == "__main__":

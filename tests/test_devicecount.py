@@ -216,16 +216,9 @@ def test_no_device_fails(tmp_path, capsys):
 
 # bad input
 
-@pytest.mark.parametrize("case, message", [
-    ("missing_file", "no such file"),
-    ("empty_file", "the file is empty"),
-    ("random_bytes", "not a readable layout"),
-    ("truncated", "not a readable layout"),
-    ("two_tops", "2 top cells, where one is needed"),
-    ("no_cells", "0 top cells, where one is needed"),
-])
+@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
 def test_unreadable_layout_is_an_error(case, message, cells, tmp_path, capsys):
-    path = getattr(ring_cases, case)(tmp_path)
+    path = case(tmp_path)
     good = write(cells[TGATE], tmp_path)
     code, lines = run([path, good], capsys)
     assert code == 1

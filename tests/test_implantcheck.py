@@ -4,8 +4,7 @@ import klayout.db as db
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import build, implantcheck, tech
-from moonlit.implantcheck import ImplantError
+from moonlit import build, gdsfile, implantcheck, tech
 
 NFET = "nfet_w2_l0p5_f4"
 PFET = "pfet_w4_l1_f3"
@@ -92,7 +91,7 @@ def test_every_built_cell_passes(tmp_path, capsys):
         path = tmp_path / f"{cell.name}.gds"
         cell.write_gds(path)
         paths.append(path)
-        diffs, taps, problems = implantcheck.check(*implantcheck.read(path))
+        diffs, taps, problems = implantcheck.check(*gdsfile.read(path))
         assert problems == [], cell.name
         assert taps >= 1, cell.name
         assert (diffs > 0) == any("fet" in device.model for device in cell.devices.values()), cell.name
@@ -227,18 +226,9 @@ def test_butting_tap_is_refused(tmp_path, capsys):
 
 # bad input
 
-@pytest.mark.parametrize("case, message", [
-    ("missing_file", "no such file"),
-    ("empty_file", "the file is empty"),
-    ("random_bytes", "not a readable layout"),
-    ("truncated", "not a readable layout"),
-    ("two_tops", "2 top cells, where one is needed"),
-    ("no_cells", "0 top cells, where one is needed"),
-])
+@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
 def test_unreadable_file_is_an_error(case, message, tmp_path, capsys):
-    path = getattr(ring_cases, case)(tmp_path)
-    with pytest.raises(ImplantError, match=re.escape(message)):
-        implantcheck.read(path)
+    path = case(tmp_path)
     code, lines = run([path], capsys)
     assert code == 1
     assert len(lines) == 1
@@ -250,7 +240,7 @@ def test_cell_without_diff_or_tap_fails(tmp_path, capsys):
     layout.replace("diff", db.Region())
     layout.replace("tap", db.Region())
     path = layout.save("no_diff_or_tap")
-    assert implantcheck.check(*implantcheck.read(path)) == (0, 0, [])
+    assert implantcheck.check(*gdsfile.read(path)) == (0, 0, [])
     assert run([path], capsys) == (1, [f"{NFET}: FAIL no diff or tap found, so nothing was checked"])
 
 

@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import build, ringcheck, tech
-from moonlit.ringcheck import CONTACT_GAP, REACH, RingError
+from moonlit import build, gdsfile, ringcheck, tech
+from moonlit.ringcheck import CONTACT_GAP, REACH
 
 NOT_IN_PTAP = "not inside a closed p-tap ring"
 NOT_IN_NTAP = "not inside an n-well with a closed n-tap ring"
@@ -55,7 +55,7 @@ def hole_counts(region):
 ])
 def test_good_ring_passes(case, count, tmp_path, capsys):
     path = getattr(ring_cases, case)(tmp_path)
-    found, problems = ringcheck.check(*ringcheck.read(path))
+    found, problems = ringcheck.check(*gdsfile.read(path))
     assert problems == []
     assert len(found) == count
     assert run([path], capsys) == (0, [f"{case}: pass, {count} devices in closed rings"])
@@ -133,18 +133,9 @@ def test_licon_gap_is_longer_than_contact_gap(tmp_path):
 
 # bad input
 
-@pytest.mark.parametrize("case, message", [
-    ("missing_file", "no such file"),
-    ("empty_file", "the file is empty"),
-    ("random_bytes", "not a readable layout"),
-    ("truncated", "not a readable layout"),
-    ("two_tops", "2 top cells, where one is needed"),
-    ("no_cells", "0 top cells, where one is needed"),
-])
+@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
 def test_unreadable_file_is_an_error(case, message, tmp_path, capsys):
-    path = getattr(ring_cases, case)(tmp_path)
-    with pytest.raises(RingError, match=re.escape(message)):
-        ringcheck.read(path)
+    path = case(tmp_path)
     code, lines = run([path], capsys)
     assert code == 1
     assert len(lines) == 1
@@ -153,7 +144,7 @@ def test_unreadable_file_is_an_error(case, message, tmp_path, capsys):
 
 def test_cell_without_device_fails(tmp_path, capsys):
     path = ring_cases.ring_only(tmp_path)
-    assert ringcheck.check(*ringcheck.read(path)) == ([], [])
+    assert ringcheck.check(*gdsfile.read(path)) == ([], [])
     assert run([path], capsys) == (1, ["ring_only: FAIL no device found, so nothing was checked"])
 
 
@@ -175,7 +166,7 @@ def test_every_built_cell_passes(tmp_path):
     for cell in build.cells():
         path = tmp_path / f"{cell.name}.gds"
         cell.write_gds(path)
-        found, problems = ringcheck.check(*ringcheck.read(path))
+        found, problems = ringcheck.check(*gdsfile.read(path))
         results[cell.name] = (len(found), problems)
         expected[cell.name] = (len(cell.devices), [])
     assert results == expected

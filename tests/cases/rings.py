@@ -324,3 +324,14 @@ def no_cells(folder):
     path = Path(folder) / "no_cells.gds"
     layout.write(str(path))
     return path
+
+
+# Files that no layout check can read, with what gdsfile.read says of each.
+UNREADABLE = [
+    (missing_file, "no such file"),
+    (empty_file, "the file is empty"),
+    (random_bytes, "not a readable layout"),
+    (truncated, "not a readable layout"),
+    (two_tops, "2 top cells, where one is needed"),
+    (no_cells, "0 top cells, where one is needed"),
+]
