@@ -24,8 +24,8 @@ cells of one name.
 
 Bad arguments are refused with a ValueError that begins with the caller's argument
 name (`wn`, `inverter_l`, `fingers_p` and so on): a value that is not a finite number,
-an xhigh_po width other than the PDK's, a unit shorter than 0.51 um (Magic's DRC fails
-0.5 and 0.505 um), an l or w below the PDK minimum or with no model bin of nfet_01v8 or
+an xhigh_po width other than the PDK's, a unit shorter than 0.51 um (Magic's DRC fails a
+0.505 um unit), an l or w below the PDK minimum or with no model bin of nfet_01v8 or
 pfet_01v8, a value off the 5 nm grid, a count below one, and inverter sizes for a gate
 without an inverter. Sizes stop where a designer would place more cells instead: 1000
 units, 4 dummies at each end, 100 um of unit length, 100 um a finger and 64 fingers.
@@ -42,7 +42,7 @@ cell.write_spice(f"build/netlist/{cell.name}.spice")
 
 A string has a met1 port at every junction (t0 to t16 here) and VSS on the ring.
 With `connection="independent"` each unit keeps its own ports aK and bK. The unit
-width is one of the kit's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um),
+width is one of the PDK's res_xhigh_po widths (0.35, 0.69, 1.41, 2.85 or 5.73 um),
 and Magic extracts a unit as `sky130_fd_pr__res_xhigh_po_0p69` and so on, with l the
 body length. The netlist gives each unit and each dummy the same name, w and l.
 
