@@ -9,9 +9,8 @@ one pd input turns the string, bias and buffers off. The primitives of the
 library (resistor arrays, MOS devices, the transmission gate, guard rings)
 are its building blocks.
 
-The plan of this design was reviewed before any design work, and it now
-carries a fix for each of the seven faults that the review found (findings R1
-to R7). The table gives the case that fails without the fix, the fix and the
+The plan's design review, made before any design work, records seven faults
+(findings R1 to R7), and the plan now carries a fix for each. The table gives the case that fails without the fix, the fix and the
 test or run that catches the fault if it returns. Step numbers are those of
 the plan's order of work. Steps 1 to 3 are built, so the tests of later steps
 are marked with the step that builds them.

@@ -20,9 +20,10 @@ TYPICAL = (("tt", 27, 1.8), 3.6, 0.0019)
 def test_deck_is_the_bench_with_the_crossing_after_its_title(tmp_path):
     bench = (ROOT / "benches" / "tgate.spice").read_text()
     netlist = tmp_path / "tgate_mux.spice"
-    lines = crossings.deck(bench, ("sf", -40, 1.98), Path("/kit/sky130.lib.spice"), netlist).splitlines()
+    library = tmp_path / "sky130.lib.spice"
+    lines = crossings.deck(bench, ("sf", -40, 1.98), library, netlist).splitlines()
     title, *rest = bench.splitlines()
-    assert lines[:5] == [title, ".lib /kit/sky130.lib.spice sf", ".temp -40", ".param vdd=1.98",
+    assert lines[:5] == [title, f".lib {library} sf", ".temp -40", ".param vdd=1.98",
                          f".include {netlist}"]
     assert lines[5:] == rest
 

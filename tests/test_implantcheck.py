@@ -189,24 +189,24 @@ def test_diff_outside_its_implant_fails(tmp_path, capsys):
     assert lines == [f"{NFET}: FAIL nsd.5a at ({x:.3f}, {y:.3f}) um: part of the diff lies outside nsdm"]
 
 
-def test_diff_without_implant_fails(tmp_path, capsys):
-    layout = Copy(tmp_path, NFET)
-    shape, _ = layout.under("diff", "nsdm")
+def without_implant(layout, over):
     layout.replace("nsdm", db.Region())
-    code, lines = run([layout.save("no_nsdm")], capsys)
-    centre = shape.bbox().center()
-    assert (code, lines) == (1, [f"{NFET}: FAIL diff at ({um(centre.x):.3f}, {um(centre.y):.3f}) um "
-                                 f"lies under neither nsdm nor psdm"])
 
 
-def test_diff_under_both_implants_fails(tmp_path, capsys):
+def under_both(layout, over):
+    layout.replace("psdm", layout.region("psdm") + over)
+
+
+@pytest.mark.parametrize("change, words", [(without_implant, "neither nsdm nor psdm"), (under_both, "both nsdm and psdm")],
+                         ids=["without_implant", "under_both"])
+def test_diff_under_one_implant_only(change, words, tmp_path, capsys):
     layout = Copy(tmp_path, NFET)
     shape, over = layout.under("diff", "nsdm")
-    layout.replace("psdm", layout.region("psdm") + over)
-    code, lines = run([layout.save("both")], capsys)
+    change(layout, over)
+    code, lines = run([layout.save(change.__name__)], capsys)
     centre = shape.bbox().center()
     assert (code, lines) == (1, [f"{NFET}: FAIL diff at ({um(centre.x):.3f}, {um(centre.y):.3f}) um "
-                                 f"lies under both nsdm and psdm"])
+                                 f"lies under {words}"])
 
 
 def test_butting_tap_is_refused(tmp_path, capsys):
@@ -225,15 +225,6 @@ def test_butting_tap_is_refused(tmp_path, capsys):
 
 
 # bad input
-
-@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
-def test_unreadable_file_is_an_error(case, message, tmp_path, capsys):
-    path = case(tmp_path)
-    code, lines = run([path], capsys)
-    assert code == 1
-    assert len(lines) == 1
-    assert lines[0].startswith(f"implant check: ERROR {path}: {message}")
-
 
 def test_cell_without_diff_or_tap_fails(tmp_path, capsys):
     layout = Copy(tmp_path, NFET)

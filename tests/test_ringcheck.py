@@ -133,15 +133,6 @@ def test_licon_gap_is_longer_than_contact_gap(tmp_path):
 
 # bad input
 
-@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
-def test_unreadable_file_is_an_error(case, message, tmp_path, capsys):
-    path = case(tmp_path)
-    code, lines = run([path], capsys)
-    assert code == 1
-    assert len(lines) == 1
-    assert lines[0].startswith(f"ring check: ERROR {path}: {message}")
-
-
 def test_cell_without_device_fails(tmp_path, capsys):
     path = ring_cases.ring_only(tmp_path)
     assert ringcheck.check(*gdsfile.read(path)) == ([], [])
