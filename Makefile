@@ -3,8 +3,9 @@ PYTHON_EXE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
+BENCHES := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
 
-.PHONY: all install build test pytest check-rings check-devices check-implants signoff pending print-configs clean
+.PHONY: all install build benches test pytest check-rings check-devices check-implants signoff pending print-configs clean
 
 all: build
 
@@ -17,8 +18,14 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
 
-build: install
+build: install benches
 	$(PYTHON) -m moonlit.build --out build
+
+# Every testbench schematic netlisted by xschem in batch mode, the deck that signoff runs.
+benches: $(BENCHES)
+
+build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xschem/netlist.sh
+	xschem/netlist.sh $< $@
 
 # pytest's exit 5 means that no test ran, which is a failure here.
 pytest: build

@@ -57,6 +57,14 @@ On a fresh machine, from the top of a clone:
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
 and pytest into it with pip.
 
+`make` also netlists every testbench schematic in xschem/benches into
+build/benches/NAME.spice, the deck that `signoff` runs, with xschem in batch mode
+(no X display). The project's xschemrc finds xschem's own devices, the PDK's symbols
+under `$PDK_ROOT/sky130A/libs.tech/xschem` and our symbols in xschem/, so
+`xschem xschem/benches/pairs.sch` started from the top of the clone opens a bench
+for editing. A missing symbol, a malformed schematic or a pin without a net label
+fails `make`.
+
 ## Tools
 
 | Tool | Use |
@@ -65,7 +73,7 @@ and pytest into it with pip.
 | KLayout with its Python module (`$PYTHON_EXE`) | the layout generators |
 | ngspice 45 | testbenches and tests |
 | Magic 8.3 and netgen | extraction and LVS, run by `signoff` |
-| xschem | schematics and testbenches of the reference |
+| xschem | testbench schematics (xschem/benches), and the schematics of the reference |
 | `$PDK_ROOT` with sky130A | the PDK: models, DRC deck and Magic technology |
 
 ## Layout checks
