@@ -4,6 +4,8 @@ import argparse
 from pathlib import Path
 
 from moonlit.primitives import mos
+from moonlit.primitives.diff_pair import diff_pair
+from moonlit.primitives.mirror import mirror
 from moonlit.primitives.tgate import tgate
 from moonlit.primitives.resistor_array import resistor_array
 
@@ -26,7 +28,28 @@ def cells():
         mos.pfet(w=4.0, l=1.0, fingers=3, name="pfet_w4_l1_f3"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, name="tgate_mux"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, inverter=True, name="tgate_mux_inv"),
-    ]
+    ] + matched()
+
+
+def matched():
+    """Pairs and mirrors: the short weak-inversion input pair, a long pair, a cross-coupled
+    long pair, and 1:1, 1:2:4 and long-channel mirrors, of each kind."""
+    built = []
+    for kind in ("nfet", "pfet"):
+        short = kind[0]
+        built += [
+            diff_pair(kind, w=4, l=0.5, units=4, fingers=2, pattern="ABBA", dummies=1, name=f"{short}pair_w4_l0p5"),
+            diff_pair(kind, w=2, l=1, units=2, fingers=2, pattern="ABBA", dummies=1, name=f"{short}pair_w2_l1"),
+            diff_pair(kind, w=2, l=2, units=2, fingers=2, pattern="AB/BA", dummies=1,
+                      name=f"{short}pair_w2_l2_cross"),
+            mirror(kind, w=2, l=1, ratios=[2, 2], fingers=2, pattern="ABBA", dummies=1,
+                   name=f"{short}mirror_w2_l1_1to1"),
+            mirror(kind, w=2, l=1, ratios=[1, 2, 4], fingers=2, pattern="ABBA", dummies=1,
+                   name=f"{short}mirror_w2_l1_1to2to4"),
+            mirror(kind, w=1, l=8, ratios=[2, 2], fingers=2, pattern="AB/BA", dummies=1,
+                   name=f"{short}mirror_w1_l8_cross"),
+        ]
+    return built
 
 
 def check_names(built):

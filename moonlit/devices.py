@@ -156,11 +156,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
         return box
 
     pitch = length + SD_LENGTH
-    diff_length = fingers * pitch + SD_LENGTH
-    diff = put("diff", 0, 0, diff_length, width)
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    enclosure = tech.rule("nsd.5a" if kind == "nfet" else "psd.5a")
-    put(implant, -enclosure, -enclosure, diff_length + enclosure, width + enclosure)
+    diff = _diffusion(put, kind, width, fingers * pitch + SD_LENGTH)
 
     # gates and the poly bar
     bar_bottom = width + GATE_GAP
@@ -190,27 +186,11 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
                    mcon_left + tech.rule("ct.1") + enclosure, cut_top + enclosure)
 
     # source and drain columns
-    column_bottom = tech.rule("licon.5c")
-    column_top = width - tech.rule("licon.5c")
     source_bottom = -STRAP_GAP - STRAP
     drain_bottom = cut_top + tech.rule("m1.5") + STRAP_GAP
     column_boxes = []
     for column in range(fingers + 1):
-        left = column * pitch + CONTACT_TO_GATE
-        right = left + tech.rule("licon.1")
-        cuts = draw.centres(column_bottom, column_top, tech.rule("licon.1"), tech.rule("licon.2"))
-        for centre in cuts:
-            put("licon", left, centre - half, right, centre + half)
-        li_bottom = cuts[0] - half - tech.rule("li.5")
-        li_top = cuts[-1] + half + tech.rule("li.5")
-        put("li", left, li_bottom, right, li_top)
-        mcons = draw.centres(li_bottom, li_top, tech.rule("ct.1"), tech.rule("ct.2"))
-        for centre in mcons:
-            put("mcon", left, centre - half, right, centre + half)
-        metal_left = left - tech.rule("m1.4")
-        metal_right = right + tech.rule("m1.4")
-        metal_bottom = mcons[0] - half - tech.rule("m1.5")
-        metal_top = mcons[-1] + half + tech.rule("m1.5")
+        metal_left, metal_bottom, metal_right, metal_top = _column_contacts(put, column * pitch, width)
         if column % 2 == 0:
             put("met1", metal_left, source_bottom, metal_right, metal_top)
         else:
@@ -229,3 +209,202 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
 
     extent = (min(b[0] for b in drawn), min(b[1] for b in drawn), max(b[2] for b in drawn), max(b[3] for b in drawn))
     return Mos(kind, width, length, fingers, diff, gate_box, source_box, drain_box, extent)
+
+
+def _diffusion(put, kind, width, length):
+    """A diffusion of `length` by `width` from the local origin, in its own implant."""
+    diff = put("diff", 0, 0, length, width)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    enclosure = tech.rule("nsd.5a" if kind == "nfet" else "psd.5a")
+    put(implant, -enclosure, -enclosure, length + enclosure, width + enclosure)
+    return diff
+
+
+def _column_contacts(put, x, width):
+    """licon, li1 and mcon of the diffusion column whose left edge is at x; returns the
+    box that the column's met1 must cover."""
+    half = tech.rule("licon.1") / 2
+    left = x + CONTACT_TO_GATE
+    right = left + tech.rule("licon.1")
+    cuts = draw.centres(tech.rule("licon.5c"), width - tech.rule("licon.5c"), tech.rule("licon.1"), tech.rule("licon.2"))
+    for centre in cuts:
+        put("licon", left, centre - half, right, centre + half)
+    li_bottom = cuts[0] - half - tech.rule("li.5")
+    li_top = cuts[-1] + half + tech.rule("li.5")
+    put("li", left, li_bottom, right, li_top)
+    mcons = draw.centres(li_bottom, li_top, tech.rule("ct.1"), tech.rule("ct.2"))
+    for centre in mcons:
+        put("mcon", left, centre - half, right, centre + half)
+    return (left - tech.rule("m1.4"), mcons[0] - half - tech.rule("m1.5"),
+            right + tech.rule("m1.4"), mcons[-1] + half + tech.rule("m1.5"))
+
+
+# Rows of matched devices
+
+GATE_CONTACT_LENGTH = tech.rule("licon.1") + 2 * tech.rule("licon.8")
+FIRST_LEVEL = GATE_GAP + tech.rule("licon.8a")
+LEVEL_PITCH = 0.45
+TRACK = 0.32
+TRACK_PITCH = 0.5
+TRACK_GAP = 0.3
+RISER_GAP = 0.5
+ISLAND_GAP = tech.rule("difftap.3")
+
+
+class Unit:
+    """One unit device of a row: `fingers` fingers of the device `name`."""
+
+    def __init__(self, name, drain, gate):
+        self.name = name
+        self.drain = drain
+        self.gate = gate
+
+
+class Row:
+    """Where a drawn row's columns and gate strips lie, in um."""
+
+    def __init__(self, columns, gates, extent):
+        self.columns = columns
+        self.gates = gates
+        self.extent = extent
+
+
+def island_length(fingers, length):
+    """Length of a diffusion that holds `fingers` gates of `length`."""
+    return fingers * (length + SD_LENGTH) + SD_LENGTH
+
+
+def column_centre(column, length):
+    """x of a diffusion column's contact centre from the diffusion's left edge."""
+    return column * (length + SD_LENGTH) + CONTACT_TO_GATE + tech.rule("licon.1") / 2
+
+
+def _placer(cell, x, y, width, flip):
+    """Drawing in a row's own frame: diffusion from (0, 0) to (length, width), gate side
+    up; `flip` mirrors the frame so that the gate side faces down."""
+    drawn = []
+
+    def place(x0, y0, x1, y1):
+        if flip:
+            y0, y1 = width - y1, width - y0
+        return (x + x0, y + y0, x + x1, y + y1)
+
+    def put(layer, x0, y0, x1, y1):
+        box = place(x0, y0, x1, y1)
+        draw.rect(cell, layer, *box)
+        drawn.append(box)
+        return box
+
+    def local(global_y):
+        return width - (global_y - y) if flip else global_y - y
+
+    return put, local, drawn
+
+
+def _extent(drawn):
+    return (min(b[0] for b in drawn), min(b[1] for b in drawn), max(b[2] for b in drawn), max(b[3] for b in drawn))
+
+
+def mos_row(cell, kind, x, y, width, length, fingers, units, source, body, tracks, levels, flip=False, numbers=None):
+    """Draws `units` (left to right) on one diffusion whose lower left corner is at (x, y).
+    Every unit has an even number of fingers, so it starts and ends on a source column,
+    which its neighbours share. Each gate gets its own poly contact on the gate side, at
+    the level of its net in `levels`, joined on li1 and met1 with the fingers of that net.
+    Each diffusion column's met1 runs to the track side and lands by a via on the met2
+    track of its net, whose centre is at y = tracks[net]. Tracks are the caller's.
+    `numbers` counts the fingers of each device over several rows."""
+    width, length, fingers = check_mos_size(kind, width, length, fingers)
+    if fingers % 2:
+        raise ValueError(f"fingers must be even in a row of units, not {fingers}")
+    if length < GATE_CONTACT_LENGTH - 1e-9:
+        raise ValueError(f"l {length:g} um is below {GATE_CONTACT_LENGTH:g} um, the shortest gate "
+                         f"that holds its own poly contact")
+    put, local, drawn = _placer(cell, x, y, width, flip)
+    pitch = length + SD_LENGTH
+    count = len(units) * fingers
+    _diffusion(put, kind, width, island_length(count, length))
+
+    # gates, each contacted at its net's level
+    half = tech.rule("licon.1") / 2
+    spans = {}
+    for finger in range(count):
+        unit = units[finger // fingers]
+        level = levels.index(unit.gate)
+        left = SD_LENGTH + finger * pitch
+        cut_bottom = width + FIRST_LEVEL + level * LEVEL_PITCH
+        cut_top = cut_bottom + tech.rule("licon.1")
+        put("poly", left, -tech.rule("poly.8"), left + length, cut_top + tech.rule("licon.8a"))
+        cut_left = draw.snap(left + length / 2 - half)
+        put("licon", cut_left, cut_bottom, cut_left + 2 * half, cut_top)
+        put("mcon", cut_left, cut_bottom, cut_left + 2 * half, cut_top)
+        low, high = spans.get(unit.gate, (cut_left, cut_left))
+        spans[unit.gate] = (min(low, cut_left), max(high, cut_left))
+    gates = {}
+    for net, (low, high) in spans.items():
+        cut_bottom = width + FIRST_LEVEL + levels.index(net) * LEVEL_PITCH
+        cut_top = cut_bottom + tech.rule("licon.1")
+        put("li", low - tech.rule("li.5"), cut_bottom, high + 2 * half + tech.rule("li.5"), cut_top)
+        gates[net] = put("met1", low - tech.rule("m1.5"), cut_bottom - tech.rule("m1.4"),
+                         high + 2 * half + tech.rule("m1.5"), cut_top + tech.rule("m1.4"))
+    npc = tech.rule("licon.15")
+    first = min(low for low, _ in spans.values())
+    last = max(high for _, high in spans.values())
+    top_level = max(levels.index(net) for net in spans)
+    put("npc", first - npc, width + FIRST_LEVEL - npc,
+        last + 2 * half + npc, width + FIRST_LEVEL + top_level * LEVEL_PITCH + 2 * half + npc)
+
+    # columns, each down to its net's track
+    columns = []
+    for column in range(count + 1):
+        net = source if column % 2 == 0 else units[(column - 1) // fingers].drain
+        metal_left, _, metal_right, metal_top = _column_contacts(put, column * pitch, width)
+        track = local(tracks[net])
+        put("met1", metal_left, track, metal_right, metal_top)
+        centre = x + column_centre(column, length)
+        draw.via(cell, centre, tracks[net])
+        columns.append((net, centre))
+
+    model = MOS_MODELS[kind]
+    numbers = {} if numbers is None else numbers
+    for unit in units:
+        for _ in range(fingers):
+            numbers[unit.name] = numbers.get(unit.name, 0) + 1
+            cell.add_device(f"X{unit.name}_{numbers[unit.name]}", (unit.drain, unit.gate, source, body),
+                            model, w=width, l=length)
+    return Row(columns, gates, _extent(drawn))
+
+
+def dummy_island(cell, kind, x, y, width, length, fingers, body, name, flip=False):
+    """Draws `fingers` dummy gates on a diffusion of their own, with gate, drain and
+    source joined on li1 to a met1 strip on the track side; returns that strip's box."""
+    width, length, fingers = check_mos_size(kind, width, length, fingers)
+    put, _, drawn = _placer(cell, x, y, width, flip)
+    pitch = length + SD_LENGTH
+    _diffusion(put, kind, width, island_length(fingers, length))
+    half = tech.rule("licon.1") / 2
+    cut_top = -FIRST_LEVEL
+    cut_bottom = cut_top - 2 * half
+    cuts = []
+    for finger in range(fingers):
+        left = SD_LENGTH + finger * pitch
+        put("poly", left, cut_bottom - tech.rule("licon.8a"), left + length, width + tech.rule("poly.8"))
+        cut_left = draw.snap(left + length / 2 - half)
+        put("licon", cut_left, cut_bottom, cut_left + 2 * half, cut_top)
+        cuts.append(cut_left)
+    npc = tech.rule("licon.15")
+    put("npc", cuts[0] - npc, cut_bottom - npc, cuts[-1] + 2 * half + npc, cut_top + npc)
+    for column in range(fingers + 1):
+        metal_left, _, metal_right, metal_top = _column_contacts(put, column * pitch, width)
+        left = metal_left + tech.rule("m1.4")
+        put("li", left, cut_bottom, left + 2 * half, tech.rule("licon.5c"))
+        put("mcon", left, cut_bottom, left + 2 * half, cut_top)
+        put("met1", metal_left, cut_bottom - tech.rule("m1.4"), metal_right, metal_top)
+    first = column_centre(0, length) - half
+    last = column_centre(fingers, length) + half
+    put("li", first, cut_bottom, last, cut_top)
+    strip = put("met1", first - tech.rule("m1.5"), cut_bottom - tech.rule("m1.4"),
+                last + tech.rule("m1.5"), cut_top + tech.rule("m1.4"))
+    model = MOS_MODELS[kind]
+    for finger in range(fingers):
+        cell.add_device(f"X{name}_{finger + 1}", (body, body, body, body), model, w=width, l=length)
+    return strip

@@ -69,6 +69,7 @@ RULES = {
     "licon.2": 0.17,
     "licon.5a": 0.04,     # diff enclosure
     "licon.7": 0.12,      # tap enclosure in one direction
+    "licon.8": 0.05,      # poly enclosure
     "licon.5c": 0.06,     # diff enclosure in one direction
     "licon.8a": 0.08,     # poly enclosure in one direction
     "licon.11": 0.055,    # diff licon to gate
