@@ -7,6 +7,8 @@ import pytest
 
 from moonlit import build, tech
 from moonlit.primitives import mos
+from moonlit.primitives.diff_pair import diff_pair
+from moonlit.primitives.mirror import mirror
 from moonlit.primitives.resistor_array import resistor_array
 from moonlit.primitives.tgate import tgate
 
@@ -17,6 +19,8 @@ GENERATORS = {
     "tgate": (tgate, dict(wn=0.84, wp=0.84, l=0.15, fingers_n=1, fingers_p=1)),
     "tgate_inv": (tgate, dict(wn=0.84, wp=0.84, l=0.15, fingers_n=1, fingers_p=1, inverter=True,
                               inverter_wn=0.42, inverter_wp=0.84, inverter_l=0.15)),
+    "diff_pair": (diff_pair, dict(kind="nfet", w=1.0, l=0.5, units=2, fingers=2, pattern="ABBA", dummies=1)),
+    "mirror": (mirror, dict(kind="pfet", w=1.0, l=0.5, ratios=[2, 2], fingers=2, pattern="ABBA", dummies=1)),
 }
 
 SIZES = [(generator, argument) for generator, (_, nominal) in GENERATORS.items()
@@ -86,9 +90,12 @@ def test_bad_name_is_refused(generator, name):
     ("pfet", "fingers", tech.MAX_FINGERS, tech.MAX_FINGERS + 1),
     ("tgate", "wp", tech.MAX_FINGER_WIDTH, tech.MAX_FINGER_WIDTH + tech.GRID),
     ("tgate", "fingers_n", tech.MAX_FINGERS, tech.MAX_FINGERS + 1),
+    ("diff_pair", "units", 32, 34),
+    ("diff_pair", "dummies", tech.MAX_DUMMIES, tech.MAX_DUMMIES + 1),
+    ("mirror", "w", tech.MAX_FINGER_WIDTH, tech.MAX_FINGER_WIDTH + tech.GRID),
 ])
 def test_upper_bound(generator, argument, bound, past):
-    small = {"units": 1} if argument in ("dummies", "length") else {}
+    small = {"units": 1} if argument in ("dummies", "length") and generator == "resistor_array" else {}
     cell = call(generator, **small, **{argument: bound})
     assert cell.spice()
     with pytest.raises(ValueError, match=rf"^{argument}\b.*{bound:g}"):
@@ -121,6 +128,14 @@ NAMED_APART = [
     ("tgate_inv", dict(inverter_wp=0.84), dict(inverter_wp=1.0)),
     ("tgate_inv", dict(inverter_l=0.15), dict(inverter_l=0.5)),
     ("tgate", dict(), dict(inverter=True)),
+    ("diff_pair", dict(kind="nfet"), dict(kind="pfet")),
+    ("diff_pair", dict(units=2), dict(units=4)),
+    ("diff_pair", dict(pattern="ABBA"), dict(pattern="AB/BA")),
+    ("diff_pair", dict(dummies=1), dict(dummies=2)),
+    ("mirror", dict(ratios=[2, 2]), dict(ratios=[2, 4])),
+    ("mirror", dict(ratios=[1, 2, 4]), dict(ratios=[1, 4, 2])),
+    ("mirror", dict(fingers=2), dict(fingers=4)),
+    ("mirror", dict(pattern="ABBA"), dict(pattern="AB/BA")),
 ]
 
 

@@ -1,0 +1,127 @@
+"""Pairs and mirrors: placement about a common centre, what is refused, and the netlist
+that goes with the drawing."""
+
+from collections import Counter
+
+import pytest
+
+from moonlit.primitives import matched
+from moonlit.primitives.diff_pair import diff_pair
+from moonlit.primitives.mirror import mirror
+
+
+def centroids(slots):
+    places = {}
+    for position, device in enumerate(slots):
+        places.setdefault(device, []).append(position)
+    return {device: sum(found) / len(found) for device, found in places.items()}
+
+
+# placement
+
+@pytest.mark.parametrize("counts", [[2, 2], [1, 2, 4], [2, 1, 2], [4, 4, 8], [3, 2, 2], [2, 6], [8, 2]])
+def test_one_row_centres_every_device(counts):
+    slots = matched.one_row(counts)
+    assert slots == slots[::-1]
+    assert Counter(slots) == {index: count for index, count in enumerate(counts)}
+    centre = (len(slots) - 1) / 2
+    assert all(abs(place - centre) < 1e-9 for place in centroids(slots).values())
+
+
+@pytest.mark.parametrize("counts", [[1, 1], [2, 1, 1], [1, 2, 3], [3, 3]])
+def test_one_row_refuses_two_odd_counts(counts):
+    with pytest.raises(ValueError, match="at most one count may be odd"):
+        matched.one_row(counts)
+
+
+def test_spread_keeps_the_counts():
+    assert Counter(matched.spread([1, 2, 3])) == {0: 1, 1: 2, 2: 3}
+    assert matched.spread([1, 1]) == [0, 1]
+
+
+# refused arguments
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(kind="nmos"), "^kind must be nfet or pfet"),
+    (dict(units=3), "^units must be even"),
+    (dict(units=1, pattern="AB/BA"), "^units must be even"),
+    (dict(fingers=1), "^fingers must be even"),
+    (dict(fingers=3), "^fingers must be even"),
+    (dict(l=0.15), "^l 0.15 um is below 0.27 um"),
+    (dict(l=0.265), "^l 0.265 um is below 0.27 um"),
+    (dict(pattern="ABAB"), "^pattern must be one of ABBA, AB/BA"),
+    (dict(pattern=None), "^pattern must be one of"),
+    (dict(kit="nokit"), "nokit"),
+])
+def test_pair_refuses(changes, message):
+    arguments = dict(kind="nfet", w=1.0, l=0.5, units=2, fingers=2, pattern="ABBA", dummies=1)
+    with pytest.raises(ValueError, match=message):
+        diff_pair(**{**arguments, **changes})
+
+
+def test_pair_at_the_shortest_gate():
+    assert diff_pair("nfet", w=1.0, l=0.27).spice()
+
+
+@pytest.mark.parametrize("ratios, pattern, message", [
+    ([1, 1], "ABBA", r"^ratios \[1, 1\] cannot share one centroid in one row"),
+    ([2, 1, 1], "ABBA", r"^ratios \[2, 1, 1\] cannot share one centroid in one row"),
+    ([1, 1], "AB/BA", r"^ratios \[1, 1\] cannot share one centroid in two rows"),
+    ([2, 2, 4], "AB/BA", r"^pattern AB/BA holds a reference and one output"),
+    ([2], "ABBA", "^ratios must hold a reference and 1 to 8 outputs"),
+    ([2] * 10, "ABBA", "^ratios must hold a reference and 1 to 8 outputs"),
+    ([2, 0], "ABBA", "^ratios must be positive whole numbers"),
+    ([2, -2], "ABBA", "^ratios must be positive whole numbers"),
+    ([2, 2.0], "ABBA", "^ratios must be positive whole numbers"),
+    ([2, True], "ABBA", "^ratios must be positive whole numbers"),
+    ([2, "2"], "ABBA", "^ratios must be positive whole numbers"),
+    (2, "ABBA", "^ratios must be a list"),
+    ("22", "ABBA", "^ratios must be a list"),
+    (None, "ABBA", "^ratios must be a list"),
+])
+def test_mirror_refuses(ratios, pattern, message):
+    with pytest.raises(ValueError, match=message):
+        mirror("nfet", w=1.0, l=0.5, ratios=ratios, pattern=pattern)
+
+
+# netlist
+
+def devices_of(cell):
+    found = Counter()
+    for device in cell.devices.values():
+        drain, gate, source, body = device.nodes
+        found[(drain, gate, source, body)] += 1
+        assert device.params == {"w": cell_size[0], "l": cell_size[1]}
+    return found
+
+
+cell_size = (2.0, 1.0)
+
+
+@pytest.mark.parametrize("kind, body", [("nfet", "VSS"), ("pfet", "well")])
+def test_pair_netlist(kind, body):
+    cell = diff_pair(kind, w=2.0, l=1.0, units=4, fingers=2, pattern="ABBA", dummies=2)
+    assert cell.pins == ["d1", "d2", "g1", "g2", "s", body]
+    assert devices_of(cell) == {("d1", "g1", "s", body): 8, ("d2", "g2", "s", body): 8,
+                                (body, body, body, body): 2 * 2 * 2}
+    model = "sky130_fd_pr__nfet_01v8" if kind == "nfet" else "sky130_fd_pr__pfet_01v8"
+    assert {device.model for device in cell.devices.values()} == {model}
+
+
+def test_cross_pair_has_dummy_rows():
+    cell = diff_pair("nfet", w=2.0, l=1.0, units=2, fingers=2, pattern="AB/BA", dummies=1)
+    row = 2 * 2 + 2 * 2
+    assert devices_of(cell) == {("d1", "g1", "s", "VSS"): 4, ("d2", "g2", "s", "VSS"): 4,
+                                ("VSS", "VSS", "VSS", "VSS"): 2 * 2 * 2 + 2 * row}
+
+
+def test_pair_without_dummies():
+    cell = diff_pair("nfet", w=2.0, l=1.0, units=2, fingers=2, pattern="AB/BA", dummies=0)
+    assert ("VSS", "VSS", "VSS", "VSS") not in devices_of(cell)
+
+
+def test_mirror_netlist():
+    cell = mirror("pfet", w=2.0, l=1.0, ratios=[1, 2, 4], fingers=2, dummies=1)
+    assert cell.pins == ["d0", "d1", "d2", "s", "well"]
+    assert devices_of(cell) == {("d0", "d0", "s", "well"): 2, ("d1", "d0", "s", "well"): 4,
+                                ("d2", "d0", "s", "well"): 8, ("well", "well", "well", "well"): 4}
