@@ -81,6 +81,16 @@ def subcircuit(text):
     return ports, parts
 
 
+def instances(path, cells):
+    """(cell, nodes) of every instance line of a built cell in the deck at `path`."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in cells:
+            found.append((words[-1], words[1:-1]))
+    return found
+
+
 def figure(run, name):
     """Runs run.spice in the folder `run` with batch ngspice and returns the figure it echoes as 'name = value'."""
     ngspice = shutil.which("ngspice")

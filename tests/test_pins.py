@@ -4,12 +4,14 @@ cell's declared pins in their order."""
 from pathlib import Path
 
 import pytest
+from conftest import instances
 
 from moonlit import build
 from moonlit.primitives import resistor_array
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted((ROOT / "tests" / "cases").glob("*.spice"))
+SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
 
 # Pins that a deck ties to another net than its own name, by cell.
 TIED = {
@@ -24,16 +26,6 @@ TIED = {
 def pins():
     # the hand check's deck places a 4-unit string that its test builds
     return {"res_hand": resistor_array.pins(4, "string"), **{cell.name: cell.pins for cell in build.cells()}}
-
-
-def instances(path, cells):
-    """(cell, nodes) of every instance line of a built cell in the deck at `path`."""
-    found = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1] in cells:
-            found.append((words[-1], words[1:-1]))
-    return found
 
 
 def expected_nodes(cell, pins):
@@ -59,3 +51,22 @@ def test_a_wrong_instance_line_is_caught(tmp_path, pins, line):
     deck.write_text(f"* wrong order\n{line}\n.end\n")
     (cell, nodes), = instances(deck, pins)
     assert [node.lower() for node in nodes] != expected_nodes(cell, pins[cell])
+
+
+# A netlisted xschem bench names its own nets, so only the count of nodes can be held
+# to the cell's declared pins; the symbols' pin order is checked in test_xschem_benches.
+@pytest.mark.parametrize("schematic", SCHEMATICS, ids=lambda path: path.stem)
+def test_netlisted_bench_lines_have_every_declared_pin(schematic, pins):
+    deck = ROOT / "build" / "benches" / f"{schematic.stem}.spice"
+    assert deck.is_file(), f"{deck} is missing; run make first"
+    found = instances(deck, pins)
+    assert found, f"{deck.name} places no built cell"
+    for cell, nodes in found:
+        assert len(nodes) == len(pins[cell]), f"{deck.name}: {cell} has {len(nodes)} nodes for {len(pins[cell])} pins"
+
+
+def test_a_bench_line_short_of_a_node_is_caught(tmp_path, pins):
+    deck = tmp_path / "short.spice"
+    deck.write_text("* one node short\nxdut n1_d1 n1_d2 cmn g2n 0 npair_w4_l0p5\n.end\n")
+    (cell, nodes), = instances(deck, pins)
+    assert len(nodes) != len(pins[cell])
