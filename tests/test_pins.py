@@ -10,7 +10,11 @@ from moonlit import build
 from moonlit.primitives import resistor_array
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted((ROOT / "tests" / "cases").glob("*.spice"))
+# The wrappers of the xschem benches' tests place a renamed real cell (NAME_core), and
+# those tests hold their ports to the cell's.
+WRAPPERS = {"pair_shift.spice", "mirror_extra.spice"}
+DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted(
+    path for path in (ROOT / "tests" / "cases").glob("*.spice") if path.name not in WRAPPERS)
 SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
 
 # Pins that a deck ties to another net than its own name, by cell.

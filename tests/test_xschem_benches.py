@@ -98,7 +98,7 @@ def test_a_symbol_in_another_order_is_caught(cells):
     assert symbol_pins("mirror_2out.sym") != declared
 
 
-# Each broken schematic must stop the netlist and leave no deck behind.
+# Each broken schematic must stop the netlist and leave no deck behind, not even an old one.
 @pytest.mark.parametrize("case, says", [
     ("bench_missing_symbol.sch", "IS MISSING"),
     ("bench_open_pin.sch", "a net without a label"),
@@ -107,6 +107,7 @@ def test_a_symbol_in_another_order_is_caught(cells):
 ])
 def test_a_broken_schematic_fails(tmp_path, case, says):
     deck = tmp_path / "bench.spice"
+    deck.write_text("* an old deck\n")
     result = netlist(CASES / case, deck)
     assert result.returncode != 0
     assert says in result.stderr
@@ -117,6 +118,17 @@ def test_netlisting_without_the_kit_fails(tmp_path):
     deck = tmp_path / "bench.spice"
     result = netlist(SCHEMATICS[0], deck, PDK_ROOT="")
     assert result.returncode != 0 and "PDK_ROOT" in result.stderr
+    assert not deck.exists()
+
+
+def test_netlisting_without_xschem_fails(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ("bash", "dirname"):
+        (tools / tool).symlink_to(shutil.which(tool))
+    deck = tmp_path / "bench.spice"
+    result = netlist(SCHEMATICS[0], deck, PATH=str(tools))
+    assert result.returncode != 0 and "xschem is not on PATH" in result.stderr
     assert not deck.exists()
 
 
