@@ -9,6 +9,7 @@ fi
 schematic=$1
 deck=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
+rm -f "$deck"
 
 command -v xschem >/dev/null || { echo "$0: xschem is not on PATH" >&2; exit 1; }
 [ -f "$schematic" ] || { echo "$0: no schematic $schematic" >&2; exit 1; }
@@ -20,7 +21,6 @@ home=$root/build/xschem/home
 mkdir -p "$home/.xschem" "$(dirname "$deck")"
 folder=$(cd "$(dirname "$deck")" && pwd)
 name=$(basename "$deck")
-rm -f "$deck"
 
 # xschem exits 0 after a missing symbol or a malformed file, so its messages decide.
 log=$(HOME=$home xschem -n -s -q -x -r --rcfile "$root/xschemrc" -o "$folder" -N "$name" \
