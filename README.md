@@ -8,14 +8,17 @@ the range of a column ADC.
 
 The library now holds the res_xhigh_po unit array with end dummies inside a closed
 p-tap ring, nfet_01v8 and pfet_01v8 with fingers (each in a p-tap ring or an n-well
-ring with a closed n-tap), and the transmission gate with its optional control
-inverter. Common-centroid pairs and mirrors and MIM arrays follow.
+ring with a closed n-tap), the transmission gate with its optional control inverter,
+and differential pairs and current mirrors of either kind about a common centre.
+MIM arrays follow.
 
 | Call | Cell | Pins, in order |
 |---|---|---|
 | `resistor_array(units, width, length, dummies, connection)` | res_xhigh_po units in a row, dummies on VSS, p-tap ring | t0 ... tN, VSS (string) or a1, b1 ... aN, bN, VSS (independent) |
 | `mos.nfet(w, l, fingers, gate)`, `mos.pfet(...)` | one device in its ring | D, G, S, then VSS or VDD |
 | `tgate(wn, wp, l, fingers_n, fingers_p, inverter)` | nfet and pfet in parallel, with the control inverter where asked | in, out, en, en_b, VDD, VSS (no en_b with the inverter) |
+| `diff_pair(kind, w, l, units, fingers, pattern, dummies)` | two sides of `units` units in one row (`"ABBA"`) or two cross-coupled rows (`"AB/BA"`), dummies at the ends, in a p-tap or n-well ring | d1, d2, g1, g2, s, then VSS (nfet) or well (pfet) |
+| `mirror(kind, w, l, ratios, fingers, pattern, dummies)` | a diode-connected reference of `ratios[0]` units and outputs of `ratios[1:]` units, all centred on one point | d0, d1 ... dn, s, then VSS or well |
 
 Each cell declares its pin order once, and its subcircuit and every testbench follow
 it. A default cell name carries every argument that changes the layout (for example
@@ -27,7 +30,10 @@ name (`wn`, `inverter_l`, `fingers_p` and so on): a value that is not a finite n
 an xhigh_po width other than the PDK's, a unit shorter than 0.51 um (Magic's DRC fails a
 0.505 um unit), an l or w below the PDK minimum or with no model bin of nfet_01v8 or
 pfet_01v8, a value off the 5 nm grid, a count below one, and inverter sizes for a gate
-without an inverter. Sizes stop where a designer would place more cells instead: 1000
+without an inverter. Pairs and mirrors also refuse an odd finger count (every unit
+starts and ends on the shared source), a gate shorter than 0.27 um (each finger holds
+its own poly contact) and counts that the pattern cannot centre: an odd number of
+units a side, more than one odd ratio in one row, or an odd ratio in two rows. Sizes stop where a designer would place more cells instead: 1000
 units, 4 dummies at each end, 100 um of unit length, 100 um a finger and 64 fingers.
 
 ## Example
