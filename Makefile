@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test pytest check-rings check-devices check-implants signoff pending print-configs clean
+.PHONY: all install build test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
 
 all: build
 
@@ -37,6 +37,16 @@ check-devices: build
 check-implants: build
 	$(PYTHON) -m moonlit.implantcheck build/gds/*.gds
 
+# Every device of every built pair and mirror with its centroid on the reference's. A build
+# without such a cell fails, so that a renamed cell is never skipped.
+check-centroids: build
+	@files=""; for file in build/gds/*pair*.gds build/gds/*mirror*.gds; do \
+		if [ -e "$$file" ]; then files="$$files $$file"; fi; \
+	done; \
+	if [ -z "$$files" ]; then echo "centroid check: ERROR no pair or mirror layout in build/gds"; exit 1; fi; \
+	echo "$(PYTHON) -m moonlit.centroid$$files"; \
+	$(PYTHON) -m moonlit.centroid $$files
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -52,6 +62,7 @@ test: build
 	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory check-devices || status=1; \
 	$(MAKE) --no-print-directory check-implants || status=1; \
+	$(MAKE) --no-print-directory check-centroids || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

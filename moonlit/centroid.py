@@ -100,6 +100,7 @@ def extract(layout, top):
         nets = {role: _net_name(device.net_for_terminal(terminal)) for terminal, role in TERMINALS}
         fingers.append(Finger(round(centre.x / tech.DBU), round(centre.y / tech.DBU),
                               device.parameter("W"), device.parameter("L"), nets))
+    fingers.sort(key=lambda finger: (finger.y, finger.x))
 
     # The MOS extractor drops a gate without diffusion on both sides, so such a gate is sought here.
     found = {(finger.x, finger.y) for finger in fingers}
@@ -107,18 +108,19 @@ def extract(layout, top):
     for polygon in gate.merged().each():
         centre = polygon.bbox().center()
         if (round(centre.x * layout.dbu / tech.DBU), round(centre.y * layout.dbu / tech.DBU)) not in found:
-            lost.append(_place(centre, layout.dbu))
-    return fingers, lost
+            lost.append(centre)
+    lost.sort(key=lambda centre: (centre.y, centre.x))
+    return fingers, [_place(centre, layout.dbu) for centre in lost]
 
 
 def _owner(finger):
     """(device, problem) of one finger: the device is its d net, or "" for a dummy."""
-    for role in ("source", "drain", "gate"):
+    for role, what in (("gate", "its gate"), ("source", "a diffusion terminal"), ("drain", "a diffusion terminal")):
         names = finger.nets[role]
         if not names:
-            return None, f"{finger.place}: its {role} is on an unlabelled net"
+            return None, f"{finger.place}: {what} is on an unlabelled net"
         if len(names) > 1:
-            return None, f"{finger.place}: its {role} net carries the labels {' and '.join(names)}"
+            return None, f"{finger.place}: {what} is on a net with the labels {' and '.join(names)}"
     source, drain, gate = (finger.nets[role][0] for role in ("source", "drain", "gate"))
     if source == drain == gate and gate in BODY:
         return "", None
@@ -186,10 +188,13 @@ def check(layout, top):
         else:
             report.dummies += 1
 
+    # a device left without fingers by a finger's problem is not reported again
+    unnamed = bool(report.problems)
     for device in sorted({name for name in names if DRAIN.fullmatch(name)}, key=_number):
         members = report.devices.get(device)
         if not members:
-            report.problems.append(f"{device} is labelled but has no finger")
+            if not unnamed:
+                report.problems.append(f"{device} is labelled but has no finger")
             continue
         gates = sorted({finger.nets["gate"][0] for finger in members})
         if len(gates) > 1:
@@ -197,7 +202,7 @@ def check(layout, top):
         sizes = sorted({(round(finger.width, 6), round(finger.length, 6)) for finger in members})
         if len(sizes) > 1:
             listed = " and ".join(f"w {width:g} l {length:g} um" for width, length in sizes)
-            report.problems.append(f"{device} has fingers of unequal size ({listed}), so its centroid is no mean")
+            report.problems.append(f"{device} has fingers of unequal size ({listed}), so the mean of its gate centres is not its centroid")
     return report
 
 

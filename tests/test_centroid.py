@@ -1,0 +1,303 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from cases import centroid as cases
+from cases import rings as ring_cases
+from moonlit import centroid, draw, gdsfile, tech
+from moonlit.centroid import LIMIT
+
+ABBA = "DABBAD"
+MIRROR = "D2120212_D"
+
+
+def run(paths, capsys):
+    code = centroid.main([str(path) for path in paths])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def written(folder, name, rows, **options):
+    return cases.write(cases.drawn(name, rows, **options), folder)
+
+
+def pair(*patterns):
+    return [cases.row(pattern, cases.PAIR) for pattern in patterns]
+
+
+def mirror(*patterns):
+    return [cases.row(pattern, cases.MIRROR) for pattern in patterns]
+
+
+def y_of(rows):
+    """Gate centre y (um) of a one-row drawing."""
+    return cases.gate_centre(rows, 0, 0)[1]
+
+
+# must pass
+
+def test_abba_pair_passes(tmp_path, capsys):
+    rows = pair(ABBA)
+    path = written(tmp_path, "abba", rows)
+    y = y_of(rows)
+    assert run([path], capsys) == (0, [
+        f"abba: d1: 2 fingers, centroid (2.5000, {y:.4f}) um, the reference",
+        f"abba: d2: 2 fingers, centroid (2.5000, {y:.4f}) um, 0.0000 um from d1",
+        "abba: 2 dummy fingers, in no device",
+        f"abba: pass, pair with every centroid within {LIMIT} um of that of d1",
+    ])
+
+
+def test_cross_coupled_pair_passes(tmp_path, capsys):
+    rows = pair("DABD", "DBAD")
+    path = written(tmp_path, "cross", rows)
+    y = (cases.gate_centre(rows, 0, 0)[1] + cases.gate_centre(rows, 1, 0)[1]) / 2
+    assert run([path], capsys) == (0, [
+        f"cross: d1: 2 fingers, centroid (1.5000, {y:.4f}) um, the reference",
+        f"cross: d2: 2 fingers, centroid (1.5000, {y:.4f}) um, 0.0000 um from d1",
+        "cross: 4 dummy fingers, in no device",
+        f"cross: pass, pair with every centroid within {LIMIT} um of that of d1",
+    ])
+
+
+def test_mirror_1to2to4_passes(tmp_path, capsys):
+    rows = mirror(MIRROR)
+    path = written(tmp_path, "mirror", rows)
+    y = y_of(rows)
+    assert run([path], capsys) == (0, [
+        f"mirror: d0: 1 finger, centroid (4.0000, {y:.4f}) um, the reference",
+        f"mirror: d1: 2 fingers, centroid (4.0000, {y:.4f}) um, 0.0000 um from d0",
+        f"mirror: d2: 4 fingers, centroid (4.0000, {y:.4f}) um, 0.0000 um from d0",
+        "mirror: 2 dummy fingers, in no device",
+        f"mirror: pass, mirror with every centroid within {LIMIT} um of that of d0",
+    ])
+
+
+@pytest.mark.parametrize("pattern, dummies", [(ABBA, 2), ("DDDABBA", 3), ("ABBA", 0)],
+                         ids=["both_ends", "one_end", "none"])
+def test_dummies_are_counted_not_placed(pattern, dummies, tmp_path, capsys):
+    path = written(tmp_path, "dummies", pair(pattern))
+    report = centroid.check(*gdsfile.read(path))
+    assert report.problems == []
+    assert report.dummies == dummies
+    assert {device: len(fingers) for device, fingers in report.devices.items()} == {"d1": 2, "d2": 2}
+    code, lines = run([path], capsys)
+    assert code == 0
+    assert f"dummies: {dummies} dummy fingers, in no device" in lines
+
+
+def test_finger_centres_are_gate_centres(tmp_path):
+    path = written(tmp_path, "centres", mirror(MIRROR), shifts={"d1": (0.02, 0.01)})
+    layout, top = gdsfile.read(path)
+    gates = (db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
+             & db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"]))))
+    drawn = sorted((polygon.bbox().center().x, polygon.bbox().center().y) for polygon in gates.merged().each())
+    fingers, lost = centroid.extract(layout, top)
+    assert lost == []
+    assert sorted((finger.x, finger.y) for finger in fingers) == drawn
+    assert len(drawn) == 9
+
+
+# centroids apart
+
+def test_aabb_pair_fails(tmp_path, capsys):
+    rows = pair("DAABBD")
+    path = written(tmp_path, "aabb", rows)
+    y = y_of(rows)
+    assert run([path], capsys) == (1, [
+        f"aabb: d1: 2 fingers, centroid (1.5000, {y:.4f}) um, the reference",
+        f"aabb: d2: 2 fingers, centroid (3.5000, {y:.4f}) um, 2.0000 um from d1",
+        "aabb: 2 dummy fingers, in no device",
+        f"aabb: FAIL centroid of d2 lies 2.0000 um from that of d1, more than {LIMIT} um",
+    ])
+
+
+def test_mirror_output_shifted_by_a_pitch_fails(tmp_path, capsys):
+    rows = mirror("D22102_12D")
+    path = written(tmp_path, "shifted", rows)
+    y = y_of(rows)
+    assert run([path], capsys) == (1, [
+        f"shifted: d0: 1 finger, centroid (4.0000, {y:.4f}) um, the reference",
+        f"shifted: d1: 2 fingers, centroid (5.0000, {y:.4f}) um, 1.0000 um from d0",
+        f"shifted: d2: 4 fingers, centroid (4.0000, {y:.4f}) um, 0.0000 um from d0",
+        "shifted: 2 dummy fingers, in no device",
+        f"shifted: FAIL centroid of d1 lies 1.0000 um from that of d0, more than {LIMIT} um",
+    ])
+
+
+@pytest.mark.parametrize("shifts, worst", [
+    ({"d1": (0.02, 0.0), "d2": (0.01, 0.0)}, "d1 lies 0.0200 um"),
+    ({"d1": (0.01, 0.0), "d2": (0.02, 0.0)}, "d2 lies 0.0200 um"),
+    ({"d1": (0.0, -0.03), "d2": (0.0, 0.015)}, "d1 lies 0.0300 um"),
+    ({"d1": (0.0, 0.015), "d2": (0.0, -0.03)}, "d2 lies 0.0300 um"),
+], ids=["larger_first", "larger_second", "larger_first_in_y", "larger_second_in_y"])
+def test_worst_of_unequal_outputs_is_reported(shifts, worst, tmp_path, capsys):
+    path = written(tmp_path, "unequal", mirror(MIRROR), shifts=shifts)
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines[-1] == f"unequal: FAIL centroid of {worst} from that of d0, more than {LIMIT} um (2 devices off)"
+
+
+@pytest.mark.parametrize("shift, distance, passed", [
+    ((0.005, 0.0), 0.005, True),
+    ((0.0, -0.005), 0.005, True),
+    ((0.010, 0.0), 0.010, False),
+    ((0.0, 0.010), 0.010, False),
+    ((0.005, 0.005), 0.0071, False),
+], ids=["one_step_in_x", "one_step_in_y", "two_steps_in_x", "two_steps_in_y", "one_step_diagonal"])
+def test_one_grid_step_is_the_limit(shift, distance, passed, tmp_path, capsys):
+    path = written(tmp_path, "step", pair(ABBA), shifts={"d2": shift})
+    code, lines = run([path], capsys)
+    assert code == (0 if passed else 1)
+    assert lines[1].endswith(f", {distance:.4f} um from d1")
+    if passed:
+        assert lines[-1].startswith("step: pass")
+    else:
+        assert lines[-1] == f"step: FAIL centroid of d2 lies {distance:.4f} um from that of d1, more than {LIMIT} um"
+
+
+def test_half_a_step_on_a_two_finger_device_is_seen(tmp_path, capsys):
+    """The gate of one d2 finger moved by three grid steps moves the centroid of d2 by 0.0075 um."""
+    rows = pair(ABBA)
+    cell = cases.drawn("half", rows)
+    x, y = cases.gate_centre(rows, 0, 3)
+    gate = db.Region(draw.box(x - 0.2, y - 0.6, x + 0.2, y + 0.6))
+    shapes = cell.shapes("poly")
+    poly = db.Region(shapes)
+    shapes.clear()
+    shapes.insert((poly - gate) + (poly & gate).moved(tech.nm(0.015), 0))
+    path = cases.write(cell, tmp_path)
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines[-1] == f"half: FAIL centroid of d2 lies 0.0075 um from that of d1, more than {LIMIT} um"
+
+
+# fingers that cannot be placed
+
+def place(rows, row_index, slot_index):
+    x, y = cases.gate_centre(rows, row_index, slot_index)
+    return f"finger at ({x:.3f}, {y:.3f}) um"
+
+
+def test_terminal_on_unlabelled_net_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    rows[0][2] = cases.Slot("s", "g2", "spare")
+    path = written(tmp_path, "bare", rows, bare={"spare"})
+    assert run([path], capsys) == (1, [f"bare: FAIL {place(rows, 0, 2)}: a diffusion terminal is on an unlabelled net"])
+
+
+def test_gate_on_unlabelled_net_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    rows[0][4] = rows[0][4]._replace(gate="spare")
+    path = written(tmp_path, "bare_gate", rows, bare={"spare"})
+    assert run([path], capsys) == (1, [f"bare_gate: FAIL {place(rows, 0, 4)}: its gate is on an unlabelled net"])
+
+
+@pytest.mark.parametrize("slot, reason", [
+    (cases.Slot("d1", "g2", "d2"), "no terminal on s (they are on d1 and d2)"),
+    (cases.Slot("s", "g2", "s"), "both terminals on s"),
+    (cases.Slot("s", "g2", "g1"), "terminals on s and g1, where a d net (d0, d1, ...) is needed"),
+    (cases.Slot("VSS", "g2", "VSS"), "no terminal on s (they are on VSS and VSS)"),
+    (cases.Slot("VSS", "VSS", "s"), "terminals on s and VSS, where a d net (d0, d1, ...) is needed"),
+], ids=["no_s", "both_s", "gate_net", "gate_off_body", "half_dummy"])
+def test_finger_without_s_and_one_d_fails(slot, reason, tmp_path, capsys):
+    rows = pair(ABBA)
+    rows[0][2] = slot
+    path = written(tmp_path, "unplaced", rows)
+    assert run([path], capsys) == (1, [f"unplaced: FAIL {place(rows, 0, 2)}: {reason}"])
+
+
+def test_net_with_two_labels_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    path = written(tmp_path, "shorted", rows, extra_labels=[("d2", "d3")])
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines == [f"shorted: FAIL {place(rows, 0, index)}: a diffusion terminal is on a net with the labels d2 and d3"
+                     for index in (2, 3)]
+
+
+def test_device_with_two_gate_nets_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    rows[0][2] = rows[0][2]._replace(gate="g1")
+    path = written(tmp_path, "two_gates", rows)
+    assert run([path], capsys) == (1, ["two_gates: FAIL d2 has its gates on g1 and g2"])
+
+
+def test_device_with_unequal_fingers_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    rows[0][3] = rows[0][3]._replace(length=0.3)
+    path = written(tmp_path, "unequal_size", rows)
+    assert run([path], capsys) == (1, ["unequal_size: FAIL d2 has fingers of unequal size (w 1 l 0.15 um and "
+                                       "w 1 l 0.3 um), so the mean of its gate centres is not its centroid"])
+
+
+def test_labelled_device_without_fingers_fails(tmp_path, capsys):
+    path = written(tmp_path, "no_output", mirror("D0110D"), extra_labels=[(None, "d2")])
+    assert run([path], capsys) == (1, ["no_output: FAIL d2 is labelled but has no finger"])
+
+
+def test_label_on_a_shorted_gate_fails(tmp_path, capsys):
+    rows = mirror("D0110D")
+    path = written(tmp_path, "shorted_gate", rows, extra_labels=[("VSS", "d2")])
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines == [f"shorted_gate: FAIL {place(rows, 0, index)}: its gate is on a net with the labels VSS and d2"
+                     for index in (0, 5)]
+
+
+def test_gate_with_diffusion_on_one_side_fails(tmp_path, capsys):
+    rows = pair(ABBA)
+    cell = cases.drawn("one_sided", rows)
+    x, y = cases.gate_centre(rows, 0, 5)
+    shapes = cell.shapes("diff")
+    kept = db.Region(shapes) - db.Region(draw.box(x + 0.025, y - 1.0, x + 1.0, y + 1.0))
+    shapes.clear()
+    shapes.insert(kept)
+    path = cases.write(cell, tmp_path)
+    assert run([path], capsys) == (1, [f"one_sided: FAIL gate at ({x - 0.025:.3f}, {y:.3f}) um lacks diffusion "
+                                       "on a side, so it is not a finger"])
+
+
+# bad input
+
+def test_no_labels_fails(tmp_path, capsys):
+    path = written(tmp_path, "unlabelled", pair(ABBA), labels=False)
+    assert run([path], capsys) == (1, ["unlabelled: FAIL no port label on met1 or met2, so no finger can be named"])
+
+
+@pytest.mark.parametrize("pattern", ["DAAD", "DBBD"], ids=["d1_only", "d2_only"])
+def test_no_matched_devices_fails(pattern, tmp_path, capsys):
+    path = written(tmp_path, "single", pair(pattern))
+    assert run([path], capsys) == (1, ["single: FAIL no matched devices in single "
+                                       "(a d0 label, or d1 and d2 labels, are needed)"])
+
+
+def test_no_gate_fails(tmp_path, capsys):
+    cell = cases.drawn("no_gate", pair(ABBA))
+    cell.shapes("poly").clear()
+    path = cases.write(cell, tmp_path)
+    assert run([path], capsys) == (1, ["no_gate: FAIL no gate (poly over diff) found, so nothing was checked"])
+
+
+@pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])
+def test_unreadable_layout_is_an_error(case, message, tmp_path, capsys):
+    path = case(tmp_path)
+    good = written(tmp_path, "good", pair(ABBA))
+    code, lines = run([path, good], capsys)
+    assert code == 1
+    assert lines[0].startswith(f"centroid check: ERROR {path}: {message}")
+    assert lines[-1].startswith("good: pass")
+
+
+@pytest.mark.parametrize("case, message", [
+    (ring_cases.missing_file, "centroid check: ERROR {path}: no such file"),
+    (ring_cases.random_bytes, "centroid check: ERROR {path}: not a readable layout"),
+    (lambda folder: written(folder, "unlabelled", pair(ABBA), labels=False),
+     "unlabelled: FAIL no port label on met1 or met2"),
+], ids=["missing", "garbled", "no_labels"])
+def test_command_exits_non_zero(case, message, tmp_path):
+    path = case(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "moonlit.centroid", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout.startswith(message.format(path=path))
