@@ -80,7 +80,7 @@ def extract(layout, top):
     extractor.register(gate, "gate")
     extractor.register(drawn["sd"], "sd")
 
-    # parallel fingers are not combined, so each gate stays a device of its own
+    # one device per gate, parallel fingers kept apart
     extractor.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
                               {"SD": drawn["sd"], "G": gate, "P": drawn["poly"]})
     for name in CONDUCTORS:
@@ -202,7 +202,8 @@ def check(layout, top):
         sizes = sorted({(round(finger.width, 6), round(finger.length, 6)) for finger in members})
         if len(sizes) > 1:
             listed = " and ".join(f"w {width:g} l {length:g} um" for width, length in sizes)
-            report.problems.append(f"{device} has fingers of unequal size ({listed}), so the mean of its gate centres is not its centroid")
+            report.problems.append(f"{device} has fingers of unequal size ({listed}), "
+                                   f"so the mean of its gate centres is not its centroid")
     return report
 
 

@@ -70,15 +70,17 @@ and pytest into it with pip.
 
 ## Layout checks
 
-Three checks of our own read every GDS in build/gds, because sign-off cannot see
-what they look for. Each prints one line per cell, and for a failure the place in
-um and the reason.
+Three checks of our own read every GDS in build/gds and a fourth reads the pairs and
+mirrors, because sign-off cannot see what they look for. Each prints a line per cell
+(the centroid check also one per device), and for a failure the place in um or the
+device and the reason.
 
 | Target | Fails when |
 |---|---|
 | `make check-rings` | an nfet, pfet, resistor or MIM capacitor is not in a closed ring of its own kind, or that ring has a gap in its tap, li1 or contacts (extraction gives only R and C) |
 | `make check-devices` | the drawn devices of a kind, dummies included, differ in number from the cell's netlist (LVS drops dummies, whose terminals are on one net) |
 | `make check-implants` | nsdm or psdm encloses a diff or tap by less than nsd.5a, psd.5a, nsd.5b or psd.5b (the PDK's KLayout deck has no such check) |
+| `make check-centroids` | a device of a pair or mirror has the mean of its drawn gate centres more than one grid step (0.005 um) from the reference's (d1 of a pair, d0 of a mirror), a finger cannot be told to one device by its labelled nets, or no pair or mirror was built |
 
 ## Sign-off
 
