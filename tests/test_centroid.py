@@ -1,12 +1,13 @@
 import subprocess
 import sys
+from collections import Counter
 
 import klayout.db as db
 import pytest
 
 from cases import centroid as cases
 from cases import rings as ring_cases
-from moonlit import centroid, draw, gdsfile, tech
+from moonlit import build, centroid, draw, gdsfile, tech
 from moonlit.centroid import LIMIT
 
 ABBA = "DABBAD"
@@ -301,3 +302,45 @@ def test_command_exits_non_zero(case, message, tmp_path):
     result = subprocess.run([sys.executable, "-m", "moonlit.centroid", str(path)], capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout.startswith(message.format(path=path))
+
+
+# built cells
+
+@pytest.fixture(scope="module")
+def matched():
+    return [cell for cell in build.cells() if "pair" in cell.name or "mirror" in cell.name]
+
+
+def test_every_built_pair_and_mirror_passes(matched, tmp_path, capsys):
+    assert len(matched) == 12
+    for cell in matched:
+        path = cases.write(cell, tmp_path)
+        report = centroid.check(*gdsfile.read(path))
+        assert report.problems == [], cell.name
+        listed = Counter(device.nodes[0] for device in cell.devices.values())
+        assert {device: len(fingers) for device, fingers in report.devices.items()} == \
+            {net: count for net, count in listed.items() if net not in centroid.BODY}, cell.name
+        assert report.dummies == sum(count for net, count in listed.items() if net in centroid.BODY), cell.name
+        code, lines = run([path], capsys)
+        assert code == 0, lines
+        assert lines[-1].startswith(f"{cell.name}: pass, ")
+
+
+def test_built_pair_with_a_moved_finger_fails(matched, tmp_path, capsys):
+    """The gate of one of the four d2 fingers moved by 0.040 um moves the centroid of d2 by 0.010 um."""
+    cell = next(cell for cell in matched if cell.name == "npair_w2_l1")
+    path = cases.write(cell, tmp_path)
+    layout, top = gdsfile.read(path)
+    fingers, _ = centroid.extract(layout, top)
+    finger = next(finger for finger in fingers if "d2" in finger.nets["source"] + finger.nets["drain"])
+    half_width = round(finger.width / 2 / tech.DBU) + 50
+    half_length = round(finger.length / 2 / tech.DBU)
+    gate = db.Region(db.Box(finger.x - half_length, finger.y - half_width, finger.x + half_length, finger.y + half_width))
+    shapes = top.shapes(layout.layer(*tech.LAYERS["poly"]))
+    poly = db.Region(shapes)
+    shapes.clear()
+    shapes.insert((poly - gate) + (poly & gate).moved(tech.nm(0.04), 0))
+    layout.write(str(path))
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines[-1] == f"npair_w2_l1: FAIL centroid of d2 lies 0.0100 um from that of d1, more than {LIMIT} um"
