@@ -214,8 +214,8 @@ def test_net_with_two_labels_fails(tmp_path, capsys):
     path = written(tmp_path, "shorted", rows, extra_labels=[("d2", "d3")])
     code, lines = run([path], capsys)
     assert code == 1
-    assert lines == [f"shorted: FAIL {place(rows, 0, index)}: a diffusion terminal is on a net with the labels d2 and d3"
-                     for index in (2, 3)]
+    reason = "a diffusion terminal is on a net with the labels d2 and d3"
+    assert lines == [f"shorted: FAIL {place(rows, 0, index)}: {reason}" for index in (2, 3)]
 
 
 def test_device_with_two_gate_nets_fails(tmp_path, capsys):
@@ -335,7 +335,8 @@ def test_built_pair_with_a_moved_finger_fails(matched, tmp_path, capsys):
     finger = next(finger for finger in fingers if "d2" in finger.nets["source"] + finger.nets["drain"])
     half_width = round(finger.width / 2 / tech.DBU) + 50
     half_length = round(finger.length / 2 / tech.DBU)
-    gate = db.Region(db.Box(finger.x - half_length, finger.y - half_width, finger.x + half_length, finger.y + half_width))
+    gate = db.Region(db.Box(finger.x - half_length, finger.y - half_width,
+                            finger.x + half_length, finger.y + half_width))
     shapes = top.shapes(layout.layer(*tech.LAYERS["poly"]))
     poly = db.Region(shapes)
     shapes.clear()
