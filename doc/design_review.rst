@@ -12,7 +12,7 @@ are its building blocks.
 The plan's design review, made before any design work, records seven faults
 (findings R1 to R7), and the plan now carries a fix for each. The table gives the case that fails without the fix, the fix and the
 test or run that catches the fault if it returns. Step numbers are those of
-the plan's order of work. Steps 1 to 3 are built, so the tests of later steps
+the plan's order of work. Steps 1 to 4 are built, so the tests of later steps
 are marked with the step that builds them.
 
 .. list-table:: Findings of the plan's review
@@ -72,8 +72,10 @@ are marked with the step that builds them.
        n-well tied to its source. Before it writes any size, the sizing code
        checks Vds above 4 UT for every device at ss, sf and fs, -40 C and
        1.62 V, at codes 0 and 7, with threshold voltages from the kit models.
-     - A sizing test of the headroom check, in which a case just past 4 UT
-       must fail, not built yet (step 6). The gain and settle testbenches at
+     - The pfet pair primitive has its n-well ring as a port of its own
+       (well), and the pairs testbench runs ppair_w4_l0p5 with its well on
+       s at the three locked corners (step 4). A sizing test of the headroom
+       check, in which a case just past 4 UT must fail, not built yet (step 6). The gain and settle testbenches at
        ss_n40C_1v62_rchigh, sf_n40C_1v62_rchigh and fs_n40C_1v62_rchigh, not
        built yet (steps 6 and 9). The crossing run, not built yet (step 10).
    * - R4. Ring check misses a removed inner ring and rejects shared rings
