@@ -2,8 +2,9 @@ Primitive library: characterisation
 ===================================
 
 The Release 1 library draws res_xhigh_po unit arrays, single nfet_01v8 and
-pfet_01v8 devices and the transmission gate of the multiplexers, each inside a
-closed guard ring of its own kind. Every generator writes the layout and the
+pfet_01v8 devices, the transmission gate of the multiplexers, and differential
+pairs and current mirrors about a common centre, each inside a closed guard ring
+of its own kind. Every generator writes the layout and the
 netlist of its cell in the same call, with the pin order declared once, so LVS
 holds by construction and the testbenches connect by that order.
 
@@ -40,13 +41,27 @@ holds by construction and the testbenches connect by that order.
    * - tgate_mux_inv
      - the same gate with its control inverter
      - in, out, en, VDD, VSS
+   * - npair_w4_l0p5, npair_w2_l1, npair_w2_l2_cross
+     - nfet_01v8 differential pairs in a p-tap ring (see below)
+     - d1, d2, g1, g2, s, VSS
+   * - ppair_w4_l0p5, ppair_w2_l1, ppair_w2_l2_cross
+     - pfet_01v8 differential pairs in an n-well ring whose net is a pin
+     - d1, d2, g1, g2, s, well
+   * - nmirror_w2_l1_1to1, nmirror_w2_l1_1to2to4, nmirror_w1_l8_cross
+     - nfet_01v8 current mirrors in a p-tap ring
+     - d0, d1 (, d2), s, VSS
+   * - pmirror_w2_l1_1to1, pmirror_w2_l1_1to2to4, pmirror_w1_l8_cross
+     - pfet_01v8 current mirrors in an n-well ring
+     - d0, d1 (, d2), s, well
 
 Every cell is signed off by ``signoff run signoff/primitives.toml``, which runs
 the PDK's KLayout DRC deck and Magic's full rules, Magic extraction and netgen
 LVS with sizes, and the testbenches below on the extracted netlists at the three
 locked corners (tt_27C_1v80, ss_n40C_1v62_rchigh, ff_105C_1v98_rclow). Every
-figure on this page comes from that run at commit e6a89b5 on 2026-12-24, which
-ended in SIGNOFF PASS, unless it says otherwise.
+figure in the sections on resistors and gates comes from that run at commit
+e6a89b5 on 2026-12-24, and every figure of the pairs and mirrors from the run at
+commit 084036d on 2026-12-25; both ended in SIGNOFF PASS. A figure from any other
+run names that run.
 
 Resistor unit array
 -------------------
@@ -191,10 +206,254 @@ script builds each deck from benches/tgate.spice itself. The worst on-resistance
 was 270.37 kohm at ss, -40 C, 1.62 V, which is a locked corner, and the worst
 leakage 0.0054 nA at ff, 105 C, 1.62 V. Both rows hold at every crossing.
 
+Differential pairs and current mirrors
+--------------------------------------
+
+A pair or a mirror is a set of identical units, each of ``fingers`` fingers of w
+by l with the source on both outer columns, so neighbouring units share one source
+diffusion. The units stand in one row that reads the same from both ends (pattern
+``"ABBA"``), or in two rows where the upper one is the lower turned end for end
+(``"AB/BA"``). Every device therefore has its centroid at the centre of the
+array. A dummy unit on a diffusion of its own closes each end of a row, and a
+two-row array also gets a dummy row above and below. Gate, drain and source of
+every dummy are tied to the ring.
+
+Drains and the shared source run on met2 tracks along the row, below it in one
+row and between the rows in two. Every drain track of a row spans the same
+columns with one via per drain column. In two rows each drain joins its two tracks
+on a met2 riser, the first drain at the left end and the second at the right, so
+both have equal lengths of track and riser. A mirror's reference drain d0 reaches
+the common gate on the left riser, which carries no current.
+
+.. code-block:: python
+
+   from moonlit.primitives.diff_pair import diff_pair
+   from moonlit.primitives.mirror import mirror
+
+   pair = diff_pair("pfet", w=4, l=0.5, units=4, fingers=2, pattern="ABBA", dummies=1)
+   bias = mirror("nfet", w=1, l=8, ratios=[2, 2], fingers=2, pattern="AB/BA", dummies=1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Pair
+     - Mirror
+   * - d1, d2
+     - drains of sides 1 and 2 (met2)
+     - d0 is the reference drain and the gate, d1 ... dn the outputs (met2)
+   * - g1, g2
+     - gates of sides 1 and 2 (met1)
+     -
+   * - s
+     - shared source (met2)
+     - shared source (met2)
+   * - VSS or well
+     - the p-tap ring of an nfet cell, or the n-well ring of a pfet cell
+     - the same
+
+The n-well of a pfet cell is a pin of its own, so the vrefn buffer can tie the
+well of its input pair to s while a plain pair ties it to VDD. A pair refuses an
+odd number of units a side, because it cannot be centred in one row. A mirror
+refuses more than one odd count in one row, and any odd count in two rows, so a
+1:1 mirror is drawn as [2, 2] and a 2:1:1 mirror as [4, 2, 2]. The odd count of
+[1, 2, 4] takes the middle unit. Fingers must be even and l at least 0.27 um,
+because each finger holds its own poly contact.
+
+.. list-table:: Signed-off sizes
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Pattern
+     - Area (um2)
+   * - npair_w4_l0p5, ppair_w4_l0p5
+     - 4 units a side of 2 fingers of 4 by 0.5 um
+     - ABBAABBA
+     - 175.4, 178.6
+   * - npair_w2_l1, ppair_w2_l1
+     - 2 units a side of 2 fingers of 2 by 1 um
+     - ABBA
+     - 133.7, 136.6
+   * - npair_w2_l2_cross, ppair_w2_l2_cross
+     - 2 units a side of 2 fingers of 2 by 2 um
+     - AB over BA
+     - 421.1, 425.7
+   * - nmirror_w2_l1_1to1, pmirror_w2_l1_1to1
+     - [2, 2] units of 2 fingers of 2 by 1 um
+     - ABBA
+     - 129.5, 132.4
+   * - nmirror_w2_l1_1to2to4, pmirror_w2_l1_1to2to4
+     - [1, 2, 4] units of 2 fingers of 2 by 1 um
+     - one row, the reference in the middle
+     - 193.2, 197.1
+   * - nmirror_w1_l8_cross, pmirror_w1_l8_cross
+     - [2, 2] units of 2 fingers of 1 by 8 um
+     - AB over BA
+     - 873.3, 882.5
+
+The pairs testbench (xschem/benches/pairs.sch) biases each pair with a 120 nA
+tail, so 60 nA flows in each side. It holds the nfet drains at 0.8 VDD and the
+pfet drains at 0.1 VDD, with the inputs at 0.5 VDD (nfet) and 0.35 VDD (pfet).
+It sweeps the difference on g2 and reads the offset where both drain currents
+are equal. ppair_w4_l0p5 has its well on s, as in the vrefn buffer, and the other
+pfet pairs have theirs on VDD. The mirrors testbench (xschem/benches/mirrors.sch)
+drives each reference with 1 uA (100 nA for the l = 8 um mirrors) and holds every
+output at the reference drain's voltage. It reads each output's current ratio
+error.
+
+Under mismatch the PDK moves only the threshold of each finger (delvto in the
+tt_mm section), by A over the square root of the gate area. A is
+sw_mm_vth0_sky130_fd_pr__nfet_01v8 (3.356 mV um) times the model's small-device
+factor for the nfet, and sw_mm_vth0_sky130_fd_pr__pfet_01v8 (5.856 mV um) for the
+pfet. A side of n fingers averages n shifts, so a pair's offset sigma is the
+square root of two times A/sqrt(W L n). A mirror output's ratio error is gm/Id
+times the spread of the reference's and the output's thresholds, where gm/Id is
+that of the reference at its testbench current in an ngspice operating point at
+tt. moonlit/matching.py holds these equations. Each sigma limit is 1.3 times the
+hand sigma, as for the resistor rows, and each corner limit is a tenth of it.
+tests/test_matched_hand.py checks every limit against the equations. It also runs
+40 copies of every cell under tt_mm in one ngspice run with seeds 1 and 2 and
+requires the sample sigma to lie between 0.67 and 1.4 times the hand sigma. With
+the mismatch doubled (mismatch_factor 2) every sigma row fails.
+
+.. list-table:: Offset of the pairs (mV)
+   :header-rows: 1
+
+   * - Cell
+     - Hand sigma
+     - Sigma limit
+     - Sigma, 40 samples at tt
+     - Corner limit
+     - Offset over the three corners
+   * - npair_w4_l0p5
+     - 1.401
+     - 1.82
+     - 1.205
+     - ±0.14
+     - 0.00007
+   * - npair_w2_l1
+     - 1.979
+     - 2.57
+     - 2.299
+     - ±0.20
+     - 0.0004
+   * - npair_w2_l2_cross
+     - 1.338
+     - 1.74
+     - 1.181
+     - ±0.13
+     - below 0.00001
+   * - ppair_w4_l0p5
+     - 2.070
+     - 2.69
+     - 2.023
+     - ±0.21
+     - -0.0002
+   * - ppair_w2_l1
+     - 2.928
+     - 3.81
+     - 3.588
+     - ±0.29
+     - -0.0011
+   * - ppair_w2_l2_cross
+     - 2.070
+     - 2.69
+     - 1.570
+     - ±0.21
+     - below 0.00001
+
+.. list-table:: Current ratio error of the mirrors (%)
+   :header-rows: 1
+
+   * - Cell and output
+     - gm/Id (1/V)
+     - Hand sigma
+     - Sigma limit
+     - Sigma, 40 samples at tt
+     - Corner limit
+     - Error over the three corners
+   * - nmirror_w2_l1_1to1, d1
+     - 22.29
+     - 4.410
+     - 5.73
+     - 4.965
+     - ±0.44
+     - 0.012 to 0.016
+   * - nmirror_w2_l1_1to2to4, d1
+     - 20.93
+     - 5.073
+     - 6.59
+     - 4.728
+     - ±0.51
+     - -0.004 to -0.003
+   * - nmirror_w2_l1_1to2to4, d2
+     - 20.93
+     - 4.631
+     - 6.02
+     - 4.111
+     - ±0.46
+     - 0.004 to 0.006
+   * - nmirror_w1_l8_cross, d1
+     - 21.34
+     - 2.179
+     - 2.83
+     - 2.306
+     - ±0.22
+     - below 0.000001
+   * - pmirror_w2_l1_1to1, d1
+     - 16.74
+     - 4.902
+     - 6.37
+     - 6.254
+     - ±0.49
+     - 0.027 to 0.039
+   * - pmirror_w2_l1_1to2to4, d1
+     - 15.31
+     - 5.488
+     - 7.14
+     - 5.562
+     - ±0.55
+     - -0.003 to -0.002
+   * - pmirror_w2_l1_1to2to4, d2
+     - 15.31
+     - 5.010
+     - 6.51
+     - 5.063
+     - ±0.50
+     - 0.020 to 0.027
+   * - pmirror_w1_l8_cross, d1
+     - 15.50
+     - 2.269
+     - 2.95
+     - 2.011
+     - ±0.23
+     - below 0.000001
+
+The 40-sample sigmas lie between 0.76 and 1.28 times the hand values. The sample
+sigma of 40 draws spreads by about 11 %, so the extremes are about two spreads
+out. pmirror_w2_l1_1to1 at 1.28 is close to its 1.3 limit. We take this for the
+draw of its fixed seed. In a run outside CI on 2026-12-25 at commit 084036d, 200
+copies of its schematic netlist under tt_mm, with the loop of
+tests/test_matched_hand.py, gave 4.71 % and 4.81 % with seeds 3 and 4, which is
+0.96 and 0.98 of the hand sigma.
+
+The cells are extracted with their wiring resistance (parasitics "rc"). The
+systematic errors of the one-row cells come from it. A sign-off run on
+2026-12-25, on commit 1ac8dbe without its parasitics lines (the cells extracted
+with capacitance only), read less than 3e-7 mV and 1e-8 % on every corner row. The likely cause is the shared
+source track, whose current builds up toward the pin, so the drop along it is not
+linear and a common centre cancels only its linear part. The two-row cells, with
+their source between mirror-image rows, show no such error. All of these are at
+most a tenth of the corner limits.
+
+The centroid check (``make check-centroids``) puts every device of these twelve
+cells at 0.0000 um from its reference, in a run at commit 084036d.
+
 Layout checks
 -------------
 
-Three checks of our own read every built GDS before sign-off, because sign-off
+Four checks of our own read every built GDS before sign-off, because sign-off
 cannot see what they look for. Each has a planted fault in signoff/primitives.toml
 that must make it fail in the same sign-off run.
 
@@ -219,9 +478,17 @@ that must make it fail in the same sign-off run.
        nsd.5a, psd.5a, nsd.5b or psd.5b
      - The PDK's KLayout deck has no such rule. The nsdm of nfet_w2_l0p5_f4
        moved by 25 nm (0.100 um of enclosure) passed drc.
-     - tests/faults/implant_short_primitive.patch draws every MOS implant
-       25 nm short on one side: "encloses the diff by 0.100 um, less than
-       0.125 um".
+     - tests/faults/implant_short_primitive.patch draws the implant of every
+       MOS diffusion 25 nm short on one side: "encloses the diff by 0.100 um,
+       less than 0.125 um". The pairs and mirrors keep a row-wide implant over
+       their diffusions, so the fault is caught on the single devices and gates.
+   * - ``make check-centroids``: every device of a pair or mirror has the mean
+       of its drawn gate centres within one grid step (0.005 um) of the
+       reference's
+     - Extraction and LVS keep no positions. A pair drawn AABB is the same
+       circuit as one drawn ABBA.
+     - tests/faults/centroid_apart_primitive.patch draws every one-row pair
+       AABB: "FAIL centroid of d2 lies ... um from that of d1".
 
 The gaps in LVS and DRC stand in signoff/pending as primitives:lvs:dummies and
 primitives:drc:implants, with reasons that start with 'tool:'. The device count
