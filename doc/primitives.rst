@@ -306,9 +306,10 @@ The tails of the pairs testbench are ideal, which hides a limit of the pfet pair
 at low input levels. In an operating point at ss, -40 C and 1.62 V, run outside CI
 on 2026-12-25 at commit f57281c, the shared source sat 18 mV below VDD in
 ppair_w2_l2_cross and 54 mV in ppair_w2_l1, both with their wells on VDD, and
-175 mV in ppair_w4_l0p5 with its well on s. A transistor tail needs more than
-that, so a pfet pair whose input sits near 0.35 VDD must have its well on s, as
-the vrefn buffer does.
+175 mV in ppair_w4_l0p5 with its well on s. A transistor tail needs at least
+4 UT (80 mV at -40 C) to stay saturated, so only the pair with its well on s
+leaves it room. A pfet pair whose input sits near 0.35 VDD must have its well on
+s, as the vrefn buffer does.
 
 Under mismatch the PDK moves only the threshold of each finger (delvto in the
 tt_mm section), by A over the square root of the gate area. A is
