@@ -54,14 +54,19 @@ def pair_sigma(name):
     return matching.offset_sigma_mv(kind, w, l, fingers["d1"])
 
 
-def run_deck(folder, deck, header):
+def ngspice(folder, text):
+    """Every "name = value" line that ngspice prints for the deck `text`, in order."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
-    (folder / "run.spice").write_text(header + deck)
+    (folder / "run.spice").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True, text=True)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert result.returncode == 0 and figures, f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr}"
-    return {name: float(value) for name, value in figures.items()}
+    found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and found, f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr}"
+    return found
+
+
+def run_deck(folder, deck, header):
+    return {name: float(value) for name, value in ngspice(folder, header + deck)}
 
 
 def header(section, seed=None, cells=None):
@@ -174,15 +179,8 @@ def monte_carlo(folder, mismatch=1):
 
     def one(job):
         seed, names = job
-        run = folder / f"seed{seed}"
-        run.mkdir()
-        shutil.copy(CASES / "spiceinit", run / ".spiceinit")
         text = header("tt_mm", seed, active_cells()).replace(".temp 27", f".param mismatch_factor={mismatch}\n.temp 27")
-        (run / "run.spice").write_text(text + copies_deck(SAMPLES, names))
-        result = subprocess.run(["ngspice", "-b", "run.spice"], cwd=run, capture_output=True, text=True)
-        found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)
-        assert result.returncode == 0 and found, f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr}"
-        return found
+        return ngspice(folder / f"seed{seed}", text + copies_deck(SAMPLES, names))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, [(1, PAIRS), (2, MIRRORS)]))
