@@ -5,6 +5,7 @@ from pathlib import Path
 
 from moonlit.primitives import mos
 from moonlit.primitives.diff_pair import diff_pair
+from moonlit.primitives.mim_array import mim_array
 from moonlit.primitives.mirror import mirror
 from moonlit.primitives.tgate import tgate
 from moonlit.primitives.resistor_array import resistor_array
@@ -28,7 +29,7 @@ def cells():
         mos.pfet(w=4.0, l=1.0, fingers=3, name="pfet_w4_l1_f3"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, name="tgate_mux"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, inverter=True, name="tgate_mux_inv"),
-    ] + matched()
+    ] + matched() + capacitors()
 
 
 def matched():
@@ -50,6 +51,17 @@ def matched():
                    name=f"{short}mirror_w1_l8_cross"),
         ]
     return built
+
+
+def capacitors():
+    """MIM arrays: the buffer's 2 pF Miller capacitor, the sampler's matched pair and a
+    binary set. The pair's pattern gives each side one column beside its own kind and
+    one column beside the dummies."""
+    return [
+        mim_array(w=15.7, l=15.7, counts=[4], bottom="shared", name="mim_miller_w15p7_c4"),
+        mim_array(w=8, l=8, counts=[4, 4], pattern="ABBABAAB", bottom="each", name="mim_pair_w8_c4_4"),
+        mim_array(w=5, l=5, counts=[1, 2, 4], bottom="each", name="mim_binary_w5_c1_2_4"),
+    ]
 
 
 def check_names(built):

@@ -1,4 +1,4 @@
-"""Device drawings of our own: the res_xhigh_po unit, nfet_01v8 and pfet_01v8.
+"""Device drawings of our own: the res_xhigh_po unit, nfet_01v8, pfet_01v8 and the cap_mim_m3_1 unit.
 
 The unit is drawn the way Magic's sky130A technology reads a 2 kohm/sq poly
 resistor from GDS: poly under poly_res for the body, a head of res.head poly at
@@ -408,3 +408,50 @@ def dummy_island(cell, kind, x, y, width, length, fingers, body, name, flip=Fals
     for finger in range(fingers):
         cell.add_device(f"X{name}_{finger + 1}", (body, body, body, body), model, w=width, l=length)
     return strip
+
+
+# MIM capacitor
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# The top plate is contacted by one column of via3 under a met4 strip. Magic puts no
+# shield between met4 and met3 where the capm lies, so a full met4 plate would read
+# as about 84 aF/um2 of extra top-to-bottom coupling that the capm in fact screens off.
+MIM_STRIP = 0.4
+MIM_VIA_SPACE = 0.6
+
+
+class MimUnit:
+    def __init__(self, capm, bottom, top):
+        self.capm = capm
+        self.bottom = bottom
+        self.top = top
+
+
+def check_mim_size(width, length, names=("w", "l")):
+    """The unit's sides as numbers; `names` are the caller's argument names."""
+    sides = []
+    for name, value in zip(names, (width, length)):
+        sides.append(tech.size(name, value, tech.MIM_MIN_SIDE, tech.MIM_MAX_SIDE,
+                               below=", the smallest cap_mim_m3_1 side the kit's device takes",
+                               above=", the largest cap_mim_m3_1 side the kit's device takes"))
+    return tuple(sides)
+
+
+def mim_unit(cell, x, y, width, length):
+    """One cap_mim_m3_1 unit with its capm from (x, y) to (x + width, y + length): the met3
+    bottom plate around it, and a column of via3 up the middle of the capm under a met4
+    strip, the top plate's contact. Returns the capm, met3 and met4 boxes in um."""
+    width, length = check_mim_size(width, length)
+    capm = (x, y, x + width, y + length)
+    draw.rect(cell, "capm", *capm)
+    enclosure = tech.rule("capm.3")
+    bottom = (x - enclosure, y - enclosure, x + width + enclosure, y + length + enclosure)
+    draw.rect(cell, "met3", *bottom)
+    middle = draw.snap(x + width / 2 - MIM_STRIP / 2)
+    inset = tech.rule("capm.4")
+    draw.cut_row(cell, "via3", middle, y + inset, middle + MIM_STRIP, y + length - inset,
+                 tech.rule("via3.1"), MIM_VIA_SPACE)
+    inset -= tech.rule("m4.3")
+    top = (middle, y + inset, middle + MIM_STRIP, y + length - inset)
+    draw.rect(cell, "met4", *top)
+    return MimUnit(capm, bottom, top)

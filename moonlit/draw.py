@@ -82,3 +82,13 @@ def via(cell, x, y):
     land = half + max(tech.rule("via.5a"), tech.rule("m2.5"))
     rect(cell, "met1", x - land, y - land, x + land, y + land)
     rect(cell, "met2", x - land, y - land, x + land, y + land)
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, space):
+    """Square cuts of `size` filling the box in rows and columns at least `space` apart."""
+    cuts = []
+    half = size / 2
+    for yc in centres(y0, y1, size, space):
+        for xc in centres(x0, x1, size, space):
+            cuts.append(rect(cell, layer, xc - half, yc - half, xc + half, yc + half))
+    return cuts

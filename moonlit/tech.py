@@ -31,7 +31,14 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -97,6 +104,36 @@ RULES = {
     "m2.2": 0.14,
     "m2.4": 0.055,        # met2 enclosure of via
     "m2.5": 0.085,        # met2 enclosure of via on two adjacent edges
+    # via2, met3, via3 and met4
+    "via2.1a": 0.2,
+    "via2.2": 0.2,
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "via2.5": 0.085,      # met2 enclosure of via2 on two opposite edges
+    "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.3d": 0.4,         # spacing of metal3 wider than 3 um
+    "m3.4": 0.065,        # met3 enclosure of via2
+    "m3.6": 0.24,         # min area, um2
+    "via3.1": 0.2,
+    "via3.2": 0.2,
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3 on two opposite edges
+    "m4.1": 0.3,
+    "m4.2": 0.3,
+    "m4.3": 0.065,        # met4 enclosure of via3
+    "m4.4a": 0.24,        # min area, um2
+    "m4.5a": 0.4,         # spacing of metal4 wider than 3 um
+    # MIM capacitor
+    "capm.1": 1.0,
+    "capm.2a": 0.84,      # capm spacing on one bottom plate
+    "capm.3": 0.14,       # met3 enclosure of capm
+    "capm.4": 0.14,       # capm enclosure of via3
+    "capm.5": 0.14,       # capm to via3 outside it
+    "capm.8": 0.14,       # capm to via2
+    # Magic keeps metal3 of any other plate 1.34 um from capm (capm.2b's 1.2 um plus
+    # capm.3), more than capm.11's 0.5 um; the KLayout deck also keeps met2 0.14 um away.
+    "capm.11": 1.34,
+    "capm.m2": 0.14,
     # implants over poly resistors
     "npc.1": 0.27,
     "npc.2": 0.27,
@@ -115,6 +152,10 @@ MAX_RES_UNITS = 1000
 MAX_DUMMIES = 4
 MAX_FINGER_WIDTH = 100.0
 MAX_FINGERS = 64
+
+# The sides of a cap_mim_m3_1 unit that the kit's device takes, within capm.1 and capm.6.
+MIM_MIN_SIDE = 2.0
+MIM_MAX_SIDE = 30.0
 
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 # The PDK allows 0.5 um, but Magic applies poly.1a (0.35 um) to the body less

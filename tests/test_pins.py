@@ -11,8 +11,8 @@ from moonlit.primitives import resistor_array
 
 ROOT = Path(__file__).resolve().parent.parent
 # The wrappers of the xschem benches' tests place a renamed real cell (NAME_core), and
-# those tests hold their ports to the cell's.
-WRAPPERS = {"pair_shift.spice", "mirror_extra.spice"}
+# those tests hold their ports to the cell's; the MIM bench's stand-ins place no cell.
+WRAPPERS = {"pair_shift.spice", "mirror_extra.spice", "mim_known.spice"}
 DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted(
     path for path in (ROOT / "tests" / "cases").glob("*.spice") if path.name not in WRAPPERS)
 SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))

@@ -23,6 +23,7 @@ DEVICES = {
               "ppair_w4_l0p5", "ppair_w2_l1", "ppair_w2_l2_cross"],
     "mirrors": ["nmirror_w2_l1_1to1", "nmirror_w2_l1_1to2to4", "nmirror_w1_l8_cross",
                 "pmirror_w2_l1_1to1", "pmirror_w2_l1_1to2to4", "pmirror_w1_l8_cross"],
+    "mim": ["mim_miller_w15p7_c4", "mim_pair_w8_c4_4", "mim_binary_w5_c1_2_4"],
 }
 
 # The symbols name the body pin "body" whatever the cell calls it.

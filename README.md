@@ -6,11 +6,12 @@ layout and its SPICE subcircuit, so the GDS and the netlist that LVS compares co
 from the same call. Its first user is a programmable vrefp/vrefn reference that sets
 the range of a column ADC.
 
-The library now holds the res_xhigh_po unit array with end dummies inside a closed
+The library holds the res_xhigh_po unit array with end dummies inside a closed
 p-tap ring, nfet_01v8 and pfet_01v8 with fingers (each in a p-tap ring or an n-well
 ring with a closed n-tap), the transmission gate with its optional control inverter,
-and differential pairs and current mirrors of either kind about a common centre.
-MIM arrays follow.
+differential pairs and current mirrors of either kind about a common centre, and
+cap_mim_m3_1 arrays of one or more capacitors about a common centre. Its datasheet is
+doc/primitives.rst.
 
 | Call | Cell | Pins, in order |
 |---|---|---|
@@ -19,6 +20,7 @@ MIM arrays follow.
 | `tgate(wn, wp, l, fingers_n, fingers_p, inverter)` | nfet and pfet in parallel, with the control inverter where asked | in, out, en, en_b, VDD, VSS (no en_b with the inverter) |
 | `diff_pair(kind, w, l, units, fingers, pattern, dummies)` | two sides of `units` units in one row (`"ABBA"`) or two cross-coupled rows (`"AB/BA"`), dummies at the ends, in a p-tap or n-well ring | d1, d2, g1, g2, s, then VSS (nfet) or well (pfet) |
 | `mirror(kind, w, l, ratios, fingers, pattern, dummies)` | a diode-connected reference of `ratios[0]` units and outputs of `ratios[1:]` units, all centred on one point | d0, d1 ... dn, s, then VSS or well |
+| `mim_array(w, l, counts, pattern, dummies, bottom)` | capacitors of `counts` identical w by l units in columns about a common centre, a ring of dummy units on VSS, a p-tap ring | top1 ... topn, then bot (`bottom="shared"`) or bot1 ... botn (`"each"`), VSS |
 
 Each cell declares its pin order once, and its subcircuit and every testbench follow
 it. A default cell name carries every argument that changes the layout (for example
@@ -33,8 +35,13 @@ pfet_01v8, a value off the 5 nm grid, a count below one, and inverter sizes for 
 without an inverter. Pairs and mirrors also refuse an odd finger count (every unit
 starts and ends on the shared source), a gate shorter than 0.27 um (each finger holds
 its own poly contact) and counts that the pattern cannot centre: an odd number of
-units a side, more than one odd ratio in one row, or an odd ratio in two rows. Sizes stop where a designer would place more cells instead: 1000
-units, 4 dummies at each end, 100 um of unit length, 100 um a finger and 64 fingers.
+units a side, more than one odd ratio in one row, or an odd ratio in two rows. A MIM
+array refuses a unit side below 2 um or above 30 um (the sides the kit's
+cap_mim_m3_1 takes), a count that is not a positive whole number, and a pattern or
+set of counts that it cannot centre, such as [1, 1, 2, 4], where two capacitors
+would each need the middle column. Sizes stop where a designer would place more cells
+instead: 1000 resistor units, 4 dummies at each end, 100 um of unit length, 100 um a
+finger, 64 fingers, and 4 capacitors or 64 units in one MIM array.
 
 ## Example
 
@@ -84,8 +91,8 @@ fails `make`.
 
 ## Layout checks
 
-Three checks of our own read every GDS in build/gds and a fourth reads the pairs and
-mirrors, because sign-off cannot see what they look for. Each prints a line per cell
+Three checks of our own read every GDS in build/gds and a fourth reads the pairs,
+mirrors and MIM arrays, because sign-off cannot see what they look for. Each prints a line per cell
 (the centroid check also one per device), and for a failure the place in um or the
 device and the reason.
 
@@ -94,7 +101,7 @@ device and the reason.
 | `make check-rings` | an nfet, pfet, resistor or MIM capacitor is not in a closed ring of its own kind, or that ring has a gap in its tap, li1 or contacts (extraction gives only R and C) |
 | `make check-devices` | the drawn devices of a kind, dummies included, differ in number from the cell's netlist (LVS drops dummies, whose terminals are on one net) |
 | `make check-implants` | nsdm or psdm encloses a diff or tap by less than nsd.5a, psd.5a, nsd.5b or psd.5b (the PDK's KLayout deck has no such check) |
-| `make check-centroids` | a device of a pair or mirror has the mean of its drawn gate centres more than one grid step (0.005 um) from the reference's (d1 of a pair, d0 of a mirror), a finger cannot be told to one device by its labelled nets, or no pair or mirror was built |
+| `make check-centroids` | a device of a pair or mirror has the mean of its drawn gate centres, or a capacitor of a MIM array the mean of its capm centres, more than one grid step (0.005 um) from the reference's (d1 of a pair, d0 of a mirror, top1 of a MIM array), a finger or unit cannot be told to one device by its labelled nets, or no pair, mirror or MIM array was built |
 
 ## Sign-off
 
