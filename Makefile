@@ -44,13 +44,13 @@ check-devices: build
 check-implants: build
 	$(PYTHON) -m moonlit.implantcheck build/gds/*.gds
 
-# Every device of every built pair and mirror with its centroid on the reference's. A build
-# without such a cell fails, so that a renamed cell is never skipped.
+# Every device of every built pair, mirror and MIM array with its centroid on the reference's.
+# A build without such a cell fails, so that a renamed cell is never skipped.
 check-centroids: build
-	@files=""; for file in build/gds/*pair*.gds build/gds/*mirror*.gds; do \
+	@files=""; for file in build/gds/[np]pair*.gds build/gds/[np]mirror*.gds build/gds/mim_*.gds; do \
 		if [ -e "$$file" ]; then files="$$files $$file"; fi; \
 	done; \
-	if [ -z "$$files" ]; then echo "centroid check: ERROR no pair or mirror layout in build/gds"; exit 1; fi; \
+	if [ -z "$$files" ]; then echo "centroid check: ERROR no pair, mirror or MIM layout in build/gds"; exit 1; fi; \
 	echo "$(PYTHON) -m moonlit.centroid$$files"; \
 	$(PYTHON) -m moonlit.centroid $$files
 

@@ -1,11 +1,15 @@
-"""Centroid check: every matched device of a pair or mirror has its centroid on the reference's.
+"""Centroid check: every matched device of a pair, mirror or MIM array has its centroid on the reference's.
 
 KLayout extracts each drawn gate (poly over diff) as one MOS finger, and the nets of
 its gate and its two diffusion terminals are traced through the drawn layers up to
 met2 and named by the port labels on met1 and met2. A finger belongs to the device
 named by its d net, and one with gate and terminals all on the body net is a dummy.
-A device's centroid is the mean of its gate centres, and the cell fails when one
-lies more than a grid step from the reference's (d1 of a pair, d0 of a mirror).
+In a MIM array each capm is a unit, its top plate traced through the via3 on it to
+met4 and its bottom plate through met3, named by the labels on met3 and met4; a unit
+belongs to the capacitor named by its top net, and one with both plates on VSS is a
+dummy. A device's centroid is the mean of its gate or capm centres, and the cell fails
+when one lies more than a grid step from the reference's (d1 of a pair, d0 of a
+mirror, top1 of a MIM array).
 """
 
 import argparse
@@ -20,11 +24,13 @@ from moonlit import gdsfile, tech
 SOURCE = "s"
 BODY = ("VSS", "well")
 DRAIN = re.compile(r"d(\d+)")
+TOP = re.compile(r"top(\d+)")
 LIMIT = tech.GRID
 CONDUCTORS = ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")
 CONTACTS = (("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
             ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
 LABELS = {"met1": "met1_label", "met2": "met2_label"}
+PLATE_LABELS = {"met3": "met3_label", "met4": "met4_label"}
 TERMINALS = (("S", "source"), ("D", "drain"), ("G", "gate"))
 
 
@@ -46,9 +52,9 @@ def _place(point, dbu):
 
 
 def labels(layout, top):
-    """Every port label text on met1 and met2."""
+    """Every port label text on met1 to met4."""
     found = []
-    for name in LABELS.values():
+    for name in list(LABELS.values()) + list(PLATE_LABELS.values()):
         index = layout.find_layer(*tech.LAYERS[name])
         if index is None:
             continue
@@ -113,6 +119,65 @@ def extract(layout, top):
     return fingers, [_place(centre, layout.dbu) for centre in lost]
 
 
+def plates(layout, top):
+    """Every capm of one top cell as a unit, its nets named "top" and "bottom", flattened."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {}
+    for name in ("met1", "via", "met2", "via2", "capm", "met3", "via3", "met4"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        drawn[name] = extractor.make_layer(name) if index is None else extractor.make_layer(index, name)
+
+    # a via3 on capm contacts the top plate, one beside it the met3; dummies reach the
+    # ring's VSS down through via2 and via
+    drawn["via3_top"] = drawn["via3"] & drawn["capm"]
+    drawn["via3_side"] = drawn["via3"] - drawn["capm"]
+    extractor.register(drawn["via3_top"], "via3_top")
+    extractor.register(drawn["via3_side"], "via3_side")
+    for name in ("met1", "via", "met2", "via2", "capm", "met3", "met4", "via3_top", "via3_side"):
+        extractor.connect(drawn[name])
+    for lower, upper in (("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3")):
+        extractor.connect(drawn[lower], drawn[upper])
+    extractor.connect(drawn["capm"], drawn["via3_top"])
+    extractor.connect(drawn["via3_top"], drawn["met4"])
+    extractor.connect(drawn["met3"], drawn["via3_side"])
+    extractor.connect(drawn["via3_side"], drawn["met4"])
+    for metal, label in {**LABELS, **PLATE_LABELS}.items():
+        index = layout.find_layer(*tech.LAYERS[label])
+        if index is not None:
+            extractor.connect(drawn[metal], extractor.make_text_layer(index, label))
+    extractor.extract_netlist()
+
+    units = []
+    for polygon in drawn["capm"].merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        nets = {"top": _net_name(extractor.probe_net(drawn["capm"], centre)),
+                "bottom": _net_name(extractor.probe_net(drawn["met3"], centre))}
+        units.append(Finger(round(centre.x * layout.dbu / tech.DBU), round(centre.y * layout.dbu / tech.DBU),
+                            box.width() * layout.dbu, box.height() * layout.dbu, nets))
+    units.sort(key=lambda unit: (unit.y, unit.x))
+    return units
+
+
+def _plate_owner(unit):
+    """(capacitor, problem) of one unit: the capacitor is its top net, or "" for a dummy."""
+    place = unit.place.replace("finger", "unit")
+    for role in ("top", "bottom"):
+        names = unit.nets[role]
+        if not names:
+            return None, f"{place}: its {role} plate is on an unlabelled net"
+        if len(names) > 1:
+            return None, f"{place}: its {role} plate is on a net with the labels {' and '.join(names)}"
+    top_net, bottom_net = unit.nets["top"][0], unit.nets["bottom"][0]
+    if top_net == bottom_net == "VSS":
+        return "", None
+    if not TOP.fullmatch(top_net):
+        return None, f"{place}: its top plate is on {top_net}, where a top net (top1, top2, ...) is needed"
+    if bottom_net == top_net or TOP.fullmatch(bottom_net):
+        return None, f"{place}: its bottom plate is on {bottom_net}, a top net"
+    return top_net, None
+
+
 def _owner(finger):
     """(device, problem) of one finger: the device is its d net, or "" for a dummy."""
     for role, what in (("gate", "its gate"), ("source", "a diffusion terminal"), ("drain", "a diffusion terminal")):
@@ -139,11 +204,14 @@ def _owner(finger):
 
 
 def _number(device):
-    return int(DRAIN.fullmatch(device).group(1))
+    return int((DRAIN.fullmatch(device) or TOP.fullmatch(device)).group(1))
 
 
 def _kind(names):
-    """(kind, reference device) from the label names, or None for neither a pair nor a mirror."""
+    """(kind, reference device) from the label names, or None for neither a pair, a mirror
+    nor a MIM array."""
+    if "top1" in names:
+        return "MIM array", "top1"
     drains = {name for name in names if DRAIN.fullmatch(name)}
     if "d0" in drains:
         return "mirror", "d0"
@@ -167,13 +235,16 @@ def check(layout, top):
     report = Report()
     names = labels(layout, top)
     if not names:
-        report.problems.append("no port label on met1 or met2, so no finger can be named")
+        report.problems.append("no port label on met1 to met4, so no device can be named")
         return report
     kind = _kind(names)
     if kind is None:
-        report.problems.append(f"no matched devices in {top.name} (a d0 label, or d1 and d2 labels, are needed)")
+        report.problems.append(f"no matched devices in {top.name} (a d0 label, d1 and d2 labels, or a top1 "
+                               f"label are needed)")
         return report
     report.kind, report.reference = kind
+    if report.kind == "MIM array":
+        return _check_plates(layout, top, names, report)
 
     fingers, lost = extract(layout, top)
     report.problems += [f"gate at {place} lacks diffusion on a side, so it is not a finger" for place in lost]
@@ -207,14 +278,41 @@ def check(layout, top):
     return report
 
 
+def _check_plates(layout, top, names, report):
+    units = plates(layout, top)
+    if not units:
+        report.problems.append("no capm found, so nothing was checked")
+    for unit in units:
+        capacitor, problem = _plate_owner(unit)
+        if problem:
+            report.problems.append(problem)
+        elif capacitor:
+            report.devices.setdefault(capacitor, []).append(unit)
+        else:
+            report.dummies += 1
+    unnamed = bool(report.problems)
+    for capacitor in sorted({name for name in names if TOP.fullmatch(name)}, key=_number):
+        members = report.devices.get(capacitor)
+        if not members:
+            if not unnamed:
+                report.problems.append(f"{capacitor} is labelled but has no unit")
+            continue
+        sizes = sorted({(round(unit.width, 6), round(unit.length, 6)) for unit in members})
+        if len(sizes) > 1:
+            listed = " and ".join(f"{width:g} by {length:g} um" for width, length in sizes)
+            report.problems.append(f"{capacitor} has units of unequal size ({listed}), "
+                                   f"so the mean of their centres is not its centroid")
+    return report
+
+
 def centroid(fingers):
     """Mean gate centre of `fingers`, in nm."""
     return (sum(finger.x for finger in fingers) / len(fingers),
             sum(finger.y for finger in fingers) / len(fingers))
 
 
-def _fingers(count):
-    return f"{count} finger" if count == 1 else f"{count} fingers"
+def _fingers(count, kind="finger"):
+    return f"{count} {kind}" if count == 1 else f"{count} {kind}s"
 
 
 def judge(layout, top):
@@ -226,10 +324,11 @@ def judge(layout, top):
     origin_x, origin_y = centroid(report.devices[reference])
     lines = []
     off = []
+    part = "unit" if report.kind == "MIM array" else "finger"
     for device in sorted(report.devices, key=_number):
         members = report.devices[device]
         x, y = centroid(members)
-        where = f"{device}: {_fingers(len(members))}, centroid ({x * tech.DBU:.4f}, {y * tech.DBU:.4f}) um"
+        where = f"{device}: {_fingers(len(members), part)}, centroid ({x * tech.DBU:.4f}, {y * tech.DBU:.4f}) um"
         if device == reference:
             lines.append(f"{where}, the reference")
             continue
@@ -237,7 +336,7 @@ def judge(layout, top):
         lines.append(f"{where}, {distance:.4f} um from {reference}")
         if distance > LIMIT + 1e-9:
             off.append((distance, device))
-    lines.append(f"{report.dummies} dummy {'finger' if report.dummies == 1 else 'fingers'}, in no device")
+    lines.append(f"{report.dummies} dummy {part if report.dummies == 1 else part + 's'}, in no device")
 
     if off:
         distance, device = max(off)
@@ -250,8 +349,8 @@ def judge(layout, top):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Fails when a device of a pair or mirror has its centroid more "
-                                                 "than one grid step from the reference's.")
+    parser = argparse.ArgumentParser(description="Fails when a device of a pair, mirror or MIM array has its "
+                                                 "centroid more than one grid step from the reference's.")
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     args = parser.parse_args(argv)
     return gdsfile.run("centroid check", args.gds, judge)

@@ -264,14 +264,14 @@ def test_gate_with_diffusion_on_one_side_fails(tmp_path, capsys):
 
 def test_no_labels_fails(tmp_path, capsys):
     path = written(tmp_path, "unlabelled", pair(ABBA), labels=False)
-    assert run([path], capsys) == (1, ["unlabelled: FAIL no port label on met1 or met2, so no finger can be named"])
+    assert run([path], capsys) == (1, ["unlabelled: FAIL no port label on met1 to met4, so no device can be named"])
 
 
 @pytest.mark.parametrize("pattern", ["DAAD", "DBBD"], ids=["d1_only", "d2_only"])
 def test_no_matched_devices_fails(pattern, tmp_path, capsys):
     path = written(tmp_path, "single", pair(pattern))
     assert run([path], capsys) == (1, ["single: FAIL no matched devices in single "
-                                       "(a d0 label, or d1 and d2 labels, are needed)"])
+                                       "(a d0 label, d1 and d2 labels, or a top1 label are needed)"])
 
 
 def test_no_gate_fails(tmp_path, capsys):
@@ -295,7 +295,7 @@ def test_unreadable_layout_is_an_error(case, message, tmp_path, capsys):
     (ring_cases.missing_file, "centroid check: ERROR {path}: no such file"),
     (ring_cases.random_bytes, "centroid check: ERROR {path}: not a readable layout"),
     (lambda folder: written(folder, "unlabelled", pair(ABBA), labels=False),
-     "unlabelled: FAIL no port label on met1 or met2"),
+     "unlabelled: FAIL no port label on met1 to met4"),
 ], ids=["missing", "garbled", "no_labels"])
 def test_command_exits_non_zero(case, message, tmp_path):
     path = case(tmp_path)
@@ -308,7 +308,7 @@ def test_command_exits_non_zero(case, message, tmp_path):
 
 @pytest.fixture(scope="module")
 def matched():
-    return [cell for cell in build.cells() if "pair" in cell.name or "mirror" in cell.name]
+    return build.matched()
 
 
 def test_every_built_pair_and_mirror_passes(matched, tmp_path, capsys):
@@ -345,3 +345,104 @@ def test_built_pair_with_a_moved_finger_fails(matched, tmp_path, capsys):
     code, lines = run([path], capsys)
     assert code == 1
     assert lines[-1] == f"npair_w2_l1: FAIL centroid of d2 lies 0.0100 um from that of d1, more than {LIMIT} um"
+
+
+# MIM arrays
+
+def mim(tmp_path, name, order=None, **arguments):
+    """A small MIM array written to GDS; `order` forces a column order past the generator's
+    own check, as a drawing that the check must judge."""
+    from moonlit.primitives import mim_array as module
+    arguments = {"w": 2, "l": 2, "counts": [2, 2], "pattern": "ABBA", "bottom": "each", **arguments}
+    if order is None:
+        return cases.write(module.mim_array(name=name, **arguments), tmp_path)
+    original = module.columns
+    module.columns = lambda pattern, counts: (1, order)
+    try:
+        return cases.write(module.mim_array(name=name, **arguments), tmp_path)
+    finally:
+        module.columns = original
+
+
+def move_capm(path, net, index, dx):
+    """Moves the capm of unit `index` of capacitor `net` by dx um, its via3 still on it."""
+    layout, top = gdsfile.read(path)
+    unit = [unit for unit in centroid.plates(layout, top) if unit.nets["top"] == [net]][index]
+    shapes = top.shapes(layout.layer(*tech.LAYERS["capm"]))
+    capm = db.Region(shapes)
+    spot = db.Region(db.Box(unit.x - 10, unit.y - 10, unit.x + 10, unit.y + 10))
+    moving = capm.interacting(spot)
+    shapes.clear()
+    shapes.insert((capm - moving) + moving.moved(tech.nm(dx), 0))
+    layout.write(str(path))
+    return path
+
+
+def test_every_built_mim_array_passes(tmp_path, capsys):
+    built = build.capacitors()
+    assert len(built) == 3
+    for cell in built:
+        path = cases.write(cell, tmp_path)
+        report = centroid.check(*gdsfile.read(path))
+        assert report.problems == [], cell.name
+        listed = Counter(device.nodes[0] for device in cell.devices.values())
+        assert {net: len(units) for net, units in report.devices.items()} == \
+            {net: count for net, count in listed.items() if net != "VSS"}, cell.name
+        assert report.dummies == listed["VSS"], cell.name
+        code, lines = run([path], capsys)
+        assert code == 0 and lines[-1] == f"{cell.name}: pass, MIM array with every centroid within {LIMIT} um " \
+                                           f"of that of top1", lines
+
+
+def test_mim_columns_aabb_fail(tmp_path, capsys):
+    path = mim(tmp_path, "aabb", order=[0, 0, 1, 1])
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines[-1] == f"aabb: FAIL centroid of top2 lies 10.4000 um from that of top1, more than {LIMIT} um"
+
+
+@pytest.mark.parametrize("shift, passed", [(0.01, True), (0.015, False)], ids=["one_step", "just_past"])
+def test_mim_limit_is_one_grid_step(shift, passed, tmp_path, capsys):
+    """One of two units of top2 moved by `shift` moves its centroid by half of it."""
+    path = move_capm(mim(tmp_path, "moved"), "top2", 0, shift)
+    code, lines = run([path], capsys)
+    assert (code == 0) == passed, lines
+    assert f"top2: 2 units, centroid" in lines[1] and f"{shift / 2:.4f} um from top1" in lines[1]
+
+
+@pytest.mark.parametrize("shifts, worst", [((0.02, 0.04), "top3"), ((0.04, 0.02), "top2")],
+                         ids=["top3_worse", "top2_worse"])
+def test_mim_worst_capacitor_is_reported(shifts, worst, tmp_path, capsys):
+    path = mim(tmp_path, "three", counts=[2, 2, 2], pattern="ABCCBA")
+    move_capm(path, "top2", 0, shifts[0])
+    move_capm(path, "top3", 0, shifts[1])
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines[-1] == (f"three: FAIL centroid of {worst} lies {max(shifts) / 2:.4f} um from that of top1, "
+                         f"more than {LIMIT} um (2 devices off)")
+
+
+def test_mim_dummy_cut_from_vss_fails(tmp_path, capsys):
+    path = mim(tmp_path, "floating")
+    layout, top = gdsfile.read(path)
+    shapes = top.shapes(layout.layer(*tech.LAYERS["via2"]))
+    first = next(iter(shapes.each()))
+    shapes.erase(first)
+    layout.write(str(path))
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith("floating: FAIL unit at (") and \
+        lines[0].endswith("its top plate is on an unlabelled net")
+
+
+def test_mim_unequal_units_fail(tmp_path, capsys):
+    path = mim(tmp_path, "unequal")
+    layout, top = gdsfile.read(path)
+    unit = [unit for unit in centroid.plates(layout, top) if unit.nets["top"] == ["top2"]][0]
+    shapes = top.shapes(layout.layer(*tech.LAYERS["capm"]))
+    shapes.insert(db.Box(unit.x + 1000, unit.y - 1000, unit.x + 1010, unit.y + 1000))
+    layout.write(str(path))
+    code, lines = run([path], capsys)
+    assert code == 1
+    assert lines == ["unequal: FAIL top2 has units of unequal size (2 by 2 um and 2.01 by 2 um), so the mean of "
+                     "their centres is not its centroid"]
