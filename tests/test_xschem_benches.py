@@ -23,9 +23,13 @@ DEVICES = {
               "ppair_w4_l0p5", "ppair_w2_l1", "ppair_w2_l2_cross"],
     "mirrors": ["nmirror_w2_l1_1to1", "nmirror_w2_l1_1to2to4", "nmirror_w1_l8_cross",
                 "pmirror_w2_l1_1to1", "pmirror_w2_l1_1to2to4", "pmirror_w1_l8_cross"],
+    "res_string": ["res_string_16_l2p9"],
+    "res_string_long": ["res_string_8_l5p8"],
+    "tgate": ["tgate_mux"],
 }
 
-# The symbols name the body pin "body" whatever the cell calls it.
+# The pair and mirror symbols, each shared by nfet and pfet cells, name the body pin
+# "body" whatever the cell calls it; a symbol without a "body" pin keeps the cell's names.
 BODY = {"VSS", "well"}
 
 
@@ -73,6 +77,13 @@ def test_deck_has_a_title_its_devices_and_no_models(bench, decks, cells):
     assert not models, f"{bench}: the deck brings its own models: {models}"
 
 
+def declared(pins, symbol_pins):
+    """The cell's pins as a symbol with `symbol_pins` must name them."""
+    if "body" not in symbol_pins:
+        return list(pins)
+    return ["body" if pin in BODY else pin for pin in pins]
+
+
 def symbol_pins(symbol):
     """The pins of a project symbol in the order of its netlist line."""
     text = (ROOT / "xschem" / symbol).read_text()
@@ -89,13 +100,29 @@ def test_symbols_follow_the_declared_pins(schematic, cells):
                         re.MULTILINE)
     assert sorted(cell for _, cell in placed) == sorted(DEVICES[schematic.stem])
     for symbol, cell in placed:
-        declared = ["body" if pin in BODY else pin for pin in cells[cell].pins]
-        assert symbol_pins(symbol) == declared, f"{schematic.name}: {cell} on {symbol}"
+        pins = symbol_pins(symbol)
+        assert pins == declared(cells[cell].pins, pins), f"{schematic.name}: {cell} on {symbol}"
 
 
 def test_a_symbol_in_another_order_is_caught(cells):
-    declared = ["body" if pin in BODY else pin for pin in cells["npair_w4_l0p5"].pins]
-    assert symbol_pins("mirror_2out.sym") != declared
+    pins = symbol_pins("mirror_2out.sym")
+    assert pins != declared(cells["npair_w4_l0p5"].pins, pins)
+
+
+# A symbol of the cell's own pin names must not pass for another cell, nor with two
+# pins swapped.
+@pytest.mark.parametrize("symbol, cell, swap", [
+    ("res_string_8.sym", "res_string_16_l2p9", None),
+    ("tgate.sym", "tgate_mux_inv", None),
+    ("tgate.sym", "tgate_mux", ("en", "en_b")),
+    ("res_string_16.sym", "res_string_16_l2p9", ("t16", "VSS")),
+])
+def test_a_symbol_with_other_pins_is_caught(cells, symbol, cell, swap):
+    pins = symbol_pins(symbol)
+    if swap:
+        first, second = pins.index(swap[0]), pins.index(swap[1])
+        pins[first], pins[second] = pins[second], pins[first]
+    assert pins != declared(cells[cell].pins, pins)
 
 
 # Each broken schematic must stop the netlist and leave no deck behind, not even an old one.
