@@ -1,8 +1,9 @@
 """The multiplexer's transmission gate in its own testbench at every crossing of process,
 temperature and supply; run outside CI, after make, with `python benches/tgate_crossings.py`.
 
-Each crossing's deck is benches/tgate.spice with the process, temperature and supply
-after its title line and the schematic netlist of tgate_mux as the device under test.
+Each crossing's deck is build/benches/tgate.spice, which make netlists from
+xschem/benches/tgate.sch, with the process, temperature and supply after its title
+line and the schematic netlist of tgate_mux as the device under test.
 Every crossing has its own run folder under build/crossings/tgate and one
 single-threaded ngspice, two at a time. It prints each crossing's worst on-resistance
 and larger off leakage, then the worst crossing for each.
@@ -19,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "tgate.spice"
+BENCH = ROOT / "build" / "benches" / "tgate.spice"
 NETLIST = ROOT / "build" / "netlist" / "tgate_mux.spice"
 RUNS = ROOT / "build" / "crossings" / "tgate"
 WORKERS = 2
@@ -42,7 +43,7 @@ def inputs():
     if not NETLIST.is_file():
         raise RuntimeError(f"{NETLIST} is missing; run make first")
     if not BENCH.is_file():
-        raise RuntimeError(f"{BENCH} is missing")
+        raise RuntimeError(f"{BENCH} is missing; run make first")
     if not shutil.which("ngspice"):
         raise RuntimeError("ngspice is not on PATH")
     return library, NETLIST, BENCH.read_text()

@@ -6,6 +6,7 @@ from conftest import library
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "tgate_crossings.py"
+BENCH = ROOT / "build" / "benches" / "tgate.spice"
 spec = importlib.util.spec_from_file_location("tgate_crossings", SCRIPT)
 crossings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crossings)
@@ -18,7 +19,8 @@ TYPICAL = (("tt", 27, 1.8), 3.6, 0.0019)
 # the deck of one crossing
 
 def test_deck_is_the_bench_with_the_crossing_after_its_title(tmp_path):
-    bench = (ROOT / "benches" / "tgate.spice").read_text()
+    assert BENCH.is_file(), f"{BENCH} is missing; run make first"
+    bench = BENCH.read_text()
     netlist = tmp_path / "tgate_mux.spice"
     library = tmp_path / "sky130.lib.spice"
     lines = crossings.deck(bench, ("sf", -40, 1.98), library, netlist).splitlines()
@@ -31,6 +33,16 @@ def test_deck_is_the_bench_with_the_crossing_after_its_title(tmp_path):
 def test_deck_of_an_empty_bench_is_refused():
     with pytest.raises(RuntimeError, match="nothing after its title"):
         crossings.deck("* a title alone\n", ("tt", 27, 1.8), Path("models"), Path("cell"))
+
+
+def test_bench_is_the_netlisted_deck():
+    assert crossings.BENCH == BENCH
+
+
+def test_missing_bench_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "BENCH", tmp_path / "tgate.spice")
+    with pytest.raises(RuntimeError, match="run make first"):
+        crossings.inputs()
 
 
 def test_missing_netlist_is_refused(monkeypatch, tmp_path):
@@ -50,7 +62,8 @@ def test_missing_pdk_root_is_refused(monkeypatch):
 def test_supply_reaches_the_gate(tmp_path):
     netlist = ROOT / "build" / "netlist" / "tgate_mux.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make first"
-    bench = (ROOT / "benches" / "tgate.spice").read_text()
+    assert BENCH.is_file(), f"{BENCH} is missing; run make first"
+    bench = BENCH.read_text()
     _, low_supply, _ = crossings.run(("tt", 27, 1.62), library(), netlist, bench, tmp_path)
     _, high_supply, _ = crossings.run(("tt", 27, 1.98), library(), netlist, bench, tmp_path)
     assert low_supply > 2 * high_supply

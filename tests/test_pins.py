@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # The wrappers of the xschem benches' tests place a renamed real cell (NAME_core), and
 # those tests hold their ports to the cell's.
 WRAPPERS = {"pair_shift.spice", "mirror_extra.spice"}
-DECKS = sorted((ROOT / "benches").glob("*.spice")) + sorted(
+# The netlisted benches whose nets carry the names of the cell's pins, held to the
+# pins' order node by node like the decks of the tests.
+NAMED = ["res_string", "res_string_long", "tgate"]
+DECKS = [ROOT / "build" / "benches" / f"{name}.spice" for name in NAMED] + sorted(
     path for path in (ROOT / "tests" / "cases").glob("*.spice") if path.name not in WRAPPERS)
 SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
 
@@ -38,6 +41,7 @@ def expected_nodes(cell, pins):
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
 def test_instance_lines_follow_declared_pins(deck, pins):
+    assert deck.is_file(), f"{deck} is missing; run make first"
     found = instances(deck, pins)
     assert found, f"{deck.name} places no built cell"
     for cell, nodes in found:

@@ -8,6 +8,7 @@ from conftest import figure, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+BENCH = ROOT / "build" / "benches" / "tgate.spice"
 VDD = 1.8
 
 
@@ -15,7 +16,8 @@ def run_bench(tmp_path, stand_in):
     run = tmp_path / "run"
     run.mkdir()
     shutil.copy(CASES / "spiceinit", run / ".spiceinit")
-    deck = (ROOT / "benches" / "tgate.spice").read_text()
+    assert BENCH.is_file(), f"{BENCH} is missing; run make first"
+    deck = BENCH.read_text()
     title, rest = deck.split("\n", 1)
     (run / "run.spice").write_text(f"{title}\n.param vdd={VDD}\n{stand_in}\n{rest}")
     return figure(run, "ron_max_kohm"), figure(run, "leak_na")
