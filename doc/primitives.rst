@@ -68,10 +68,11 @@ Resistor unit array
 
 The unit is res_xhigh_po at W = 0.69 um and L = 2.9 um, with a 2.08 um contacted
 head at each end. Magic extracts it as sky130_fd_pr__res_xhigh_po_0p69 with l equal
-to the poly_res length. The testbench (benches/res_string.spice) puts VDD across the
-16-unit string res_string_16_l2p9 and reads the middle unit, the whole string and
-the ratio of two neighbours. A second testbench (benches/res_string_long.spice) does
-the same on the 8-unit string of 5.8 um units, res_string_8_l5p8.
+to the poly_res length. The testbench (xschem/benches/res_string.sch) puts VDD
+across the 16-unit string res_string_16_l2p9 and reads the middle unit, the whole
+string and the ratio of two neighbours. A second testbench
+(xschem/benches/res_string_long.sch) does the same on the 8-unit string of 5.8 um
+units, res_string_8_l5p8.
 
 The band of the unit row comes from the equations of the model card (moonlit/resmodel.py):
 a sheet of 2000 ohm/sq moved 15 % by the resistor corners, and 188.2/(Weff + 1.41)
@@ -144,8 +145,8 @@ Transmission gate
 -----------------
 
 The multiplexer's gate (tgate_mux) has two 2.5 um fingers of nfet_01v8 and two of
-pfet_01v8, all at l = 0.15 um. The testbench (benches/tgate.spice) sweeps the input
-from 0.25 VDD to 0.75 VDD with 10 mV across the gate and takes the worst
+pfet_01v8, all at l = 0.15 um. The testbench (xschem/benches/tgate.sch) sweeps the
+input from 0.25 VDD to 0.75 VDD with 10 mV across the gate and takes the worst
 on-resistance, then turns the gate off with its ends at 0.75 VDD and 0.25 VDD,
 both ways round, and takes the larger leakage.
 
@@ -202,9 +203,10 @@ The same testbench was run once, outside CI, on the gate's own netlist
 (build/netlist/tgate_mux.spice, the devices without wiring) at every crossing of
 tt, ss, ff, sf and fs, -40, 27 and 105 C, and 1.62 and 1.98 V
 (``python benches/tgate_crossings.py`` at commit f04595b, on 2026-12-24). The
-script builds each deck from benches/tgate.spice itself. The worst on-resistance
-was 270.37 kohm at ss, -40 C, 1.62 V, which is a locked corner, and the worst
-leakage 0.0054 nA at ff, 105 C, 1.62 V. Both rows hold at every crossing.
+script builds each deck from the testbench itself, now the deck that make
+netlists from xschem/benches/tgate.sch. The worst on-resistance was 270.37 kohm
+at ss, -40 C, 1.62 V, which is a locked corner, and the worst leakage 0.0054 nA
+at ff, 105 C, 1.62 V. Both rows hold at every crossing.
 
 Differential pairs and current mirrors
 --------------------------------------
