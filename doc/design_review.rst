@@ -111,7 +111,10 @@ are marked with the step that builds them.
      - A sizing test that compares the predicted gm of one device with an
        ngspice .op of the same device, close enough to catch a factor of two,
        not built yet (step 6). The loop testbench at every locked corner, not
-       built yet (steps 8 and 9).
+       built yet (steps 8 and 9). The 2 pF Miller capacitor cell
+       mim_miller_w15p7_c4 is signed off with its extracted value at the
+       capacitor-low corner as a row (mim_miller_c_ff, 1779 fF in the run at
+       commit 7454f82), so the loop testbench can take Cc there (step 5).
    * - R6. vrefn buffer misses the settling row at the slow corner
      - At ss_n40C_1v62_rchigh the vrefn pfet input gives only 1.20 to 1.50 uS
        at 57 nA, against the 2.2 uS that a shared Cc assumed. Slewing 0.224 V
