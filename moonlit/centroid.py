@@ -250,14 +250,7 @@ def check(layout, top):
     report.problems += [f"gate at {place} lacks diffusion on a side, so it is not a finger" for place in lost]
     if not fingers and not lost:
         report.problems.append("no gate (poly over diff) found, so nothing was checked")
-    for finger in fingers:
-        device, problem = _owner(finger)
-        if problem:
-            report.problems.append(problem)
-        elif device:
-            report.devices.setdefault(device, []).append(finger)
-        else:
-            report.dummies += 1
+    _assign(report, fingers, _owner)
 
     # a device left without fingers by a finger's problem is not reported again
     unnamed = bool(report.problems)
@@ -278,18 +271,23 @@ def check(layout, top):
     return report
 
 
+def _assign(report, parts, owner):
+    """Each finger or unit to its device, a dummy or a problem, by the function `owner`."""
+    for part in parts:
+        device, problem = owner(part)
+        if problem:
+            report.problems.append(problem)
+        elif device:
+            report.devices.setdefault(device, []).append(part)
+        else:
+            report.dummies += 1
+
+
 def _check_plates(layout, top, names, report):
     units = plates(layout, top)
     if not units:
         report.problems.append("no capm found, so nothing was checked")
-    for unit in units:
-        capacitor, problem = _plate_owner(unit)
-        if problem:
-            report.problems.append(problem)
-        elif capacitor:
-            report.devices.setdefault(capacitor, []).append(unit)
-        else:
-            report.dummies += 1
+    _assign(report, units, _plate_owner)
     unnamed = bool(report.problems)
     for capacitor in sorted({name for name in names if TOP.fullmatch(name)}, key=_number):
         members = report.devices.get(capacitor)
