@@ -191,7 +191,7 @@ def test_bench_without_a_cell_fails(tmp_path):
         run_bench(tmp_path, netlists)
 
 
-# the model card by hand
+# hand equations of the model card
 
 def schematic_cells():
     return "".join(f".include {ROOT / 'build' / 'netlist' / name}.spice\n" for name in CELLS)
