@@ -269,6 +269,17 @@ def collect(root, config, results, schematic):
             logs[folder] = run_figures(folder)
         return logs[folder]
 
+    # every run of a bench prints all its figures, so a bench with a sigma row gives
+    # each of its rows a Monte Carlo spread
+    counts = {row.bench: row.samples for row in rows if row.spread}
+
+    def sampled(row):
+        found = []
+        for number in range(1, counts[row.bench] + 1):
+            folder = spec / row.bench / f"{typical}_sample_{number}"
+            found.append(figure_of(figures(folder), row, folder))
+        return found
+
     lines = []
     for row in rows:
         if row.name not in values:
@@ -278,10 +289,7 @@ def collect(root, config, results, schematic):
         schematic_value = figure_of(figures(typical_schematic), row, typical_schematic)
 
         if row.spread:
-            samples = []
-            for number in range(1, row.samples + 1):
-                folder = spec / row.bench / f"{typical}_sample_{number}"
-                samples.append(figure_of(figures(folder), row, folder))
+            samples = sampled(row)
             expected = f"{typical}, {row.statistic} of {row.samples} samples"
             if [where for where, _ in found] != [expected]:
                 raise DatasheetError(f"{spec / 'values.csv'} gives row {row.name} at {[where for where, _ in found]}, "
@@ -306,7 +314,8 @@ def collect(root, config, results, schematic):
                 raise DatasheetError(f"{folder / 'run.log'} prints {row.figure} = {logged}, "
                                      f"but values.csv gives {at[corner]} for row {row.name}")
         ordered = [(corner, at[corner]) for corner in row.corners]
-        lines.append(Line(row, schematic_value, at[typical], worst_corner(row, ordered), at, []))
+        samples = sampled(row) if row.bench in counts else []
+        lines.append(Line(row, schematic_value, at[typical], worst_corner(row, ordered), at, samples))
     return lines
 
 

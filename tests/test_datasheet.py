@@ -83,6 +83,8 @@ def test_rows_of_the_case(case):
     assert sigma.schematic == 1e-6
     assert sigma.extracted == pytest.approx(statistics.stdev(SAMPLES), rel=1e-12)
     assert sigma.samples == SAMPLES
+    assert lines["npair_w4_l0p5_offset"].samples == SAMPLES
+    assert lines["tgate_ron_kohm"].samples == []
 
 
 def test_table_files(case):
@@ -97,7 +99,9 @@ def test_table_files(case):
                          "(SIGNOFF PASS); schematic figures from signoff sim at tt.")
     mean = statistics.fmean(SAMPLES)
     three_sigma = 3 * statistics.stdev(SAMPLES)
-    assert f"     - {datasheet.number(mean)} ± {datasheet.number(three_sigma)}" in lines
+    # both rows of the sampled bench carry the spread of the same figure, the gate's none
+    assert lines.count(f"     - {datasheet.number(mean)} ± {datasheet.number(three_sigma)}") == 2
+    assert "±" not in texts["tgate.rst"]
 
 
 # Monte Carlo
