@@ -101,7 +101,7 @@ def test_table_files(case):
     three_sigma = 3 * statistics.stdev(SAMPLES)
     # both rows of the sampled bench carry the spread of the same figure, the gate's none
     assert lines.count(f"     - {datasheet.number(mean)} ± {datasheet.number(three_sigma)}") == 2
-    assert "±" not in texts["tgate.rst"]
+    assert [line for line in texts["tgate.rst"].splitlines() if "±" in line] == ["     - Monte Carlo mean ± 3 sigma"]
 
 
 # Monte Carlo
