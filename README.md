@@ -71,6 +71,11 @@ On a fresh machine, from the top of a clone:
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
 and pytest into it with pip.
 
+The datasheet, doc/primitives.rst, takes its tables and plots from
+`python doc/datasheet.py`, run on a clean committed tree after a full sign-off run. It
+needs matplotlib, which `pip install '.[plots]'` adds to the environment; CI does not
+run it.
+
 `make` also netlists every testbench schematic in xschem/benches into
 build/benches/NAME.spice, the deck that `signoff` runs, with xschem in batch mode
 (no X display). The project's xschemrc finds xschem's own devices, the PDK's symbols
