@@ -57,6 +57,16 @@ def has_bin(model, width, length):
                for lmin, lmax, wmin, wmax in bins(model))
 
 
+def has_length(model, length):
+    """True where some bin, of any width, holds `length`."""
+    return any(lmin - 1e-6 <= length < lmax - 1e-6 for lmin, lmax, _, _ in bins(model))
+
+
+def has_width(model, width):
+    """True where some bin, of any length, holds `width`."""
+    return any(wmin - 1e-6 <= width < wmax - 1e-6 for _, _, wmin, wmax in bins(model))
+
+
 def limits(model):
     """The least and greatest l and w over all bins, in um, for error messages."""
     every = bins(model)

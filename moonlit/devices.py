@@ -126,8 +126,13 @@ def check_mos_size(kind, width, length, fingers, names=("w", "l", "fingers")):
     length = tech.size(length_name, length, lmin, lmax, below=f", the PDK minimum for {model}",
                        above=f", the end of the longest model bin of {model}")
     if not bins.has_bin(model, width, length):
-        raise ValueError(f"{width_name} {width} um, {length_name} {length} um has no model bin of {model} "
-                         f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um, each upper end excluded)")
+        ranges = f"(l {lmin} to {lmax} um, w {wmin} to {wmax} um, each upper end excluded)"
+        if not bins.has_length(model, length):
+            raise ValueError(f"{length_name} {length:g} um has no model bin of {model} {ranges}")
+        if not bins.has_width(model, width):
+            raise ValueError(f"{width_name} {width:g} um has no model bin of {model} {ranges}")
+        raise ValueError(f"{length_name} {length:g} um has no model bin of {model} at "
+                         f"{width_name} {width:g} um {ranges}")
     return width, length, fingers
 
 

@@ -138,3 +138,26 @@ def test_bin_without_lmin_is_refused(fresh_bins, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(RuntimeError, match="lmin"):
         bins.bins(NFET)
+
+
+# the argument at fault comes first
+
+GAPPED = ((0.15, 1.0, 0.42, 1.0), (1.0, 2.0, 1.0, 5.0))
+
+
+@pytest.mark.parametrize("length, width, message", [
+    (20.2, 1.0, r"^l 20.2 um has no model bin"),
+    (0.5, 5.0, r"^w 5 um has no model bin"),
+    (0.5, 2.0, r"^l 0.5 um has no model bin of \S+ at w 2 um"),
+    (1.5, 0.5, r"^l 1.5 um has no model bin of \S+ at w 0.5 um"),
+])
+def test_refusal_begins_with_the_argument_at_fault(monkeypatch, length, width, message):
+    if length != 20.2:
+        monkeypatch.setattr(bins, "bins", lambda model: GAPPED)
+    with pytest.raises(ValueError, match=message):
+        nfet(w=width, l=length)
+
+
+def test_gapped_table_holds_its_own_sizes(monkeypatch):
+    monkeypatch.setattr(bins, "bins", lambda model: GAPPED)
+    assert nfet(w=0.5, l=0.5).devices and nfet(w=2.0, l=1.5).devices

@@ -67,7 +67,7 @@ ACCEPTED = [dict(l=0.15), dict(w=0.42), dict(l=20.195, w=1.0), dict(fingers=1)]
 @pytest.mark.parametrize("changes, argument", REFUSED, ids=[str(case[0]) for case in REFUSED])
 def test_bad_size_is_refused_before_writing(tmp_path, monkeypatch, kind, changes, argument):
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(ValueError, match=rf"\b{argument}\b"):
+    with pytest.raises(ValueError, match=rf"^{argument}\b"):
         write(tmp_path, kind, **changes)
     assert list(tmp_path.iterdir()) == []
 
