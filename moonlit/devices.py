@@ -195,7 +195,7 @@ def mos(cell, kind, x, y, width, length, fingers=1, gate="top", nets=("D", "G", 
     drain_bottom = cut_top + tech.rule("m1.5") + STRAP_GAP
     column_boxes = []
     for column in range(fingers + 1):
-        metal_left, metal_bottom, metal_right, metal_top = _column_contacts(put, column * pitch, width)
+        (metal_left, metal_bottom, metal_right, metal_top), _ = _column_contacts(put, column * pitch, width)
         if column % 2 == 0:
             put("met1", metal_left, source_bottom, metal_right, metal_top)
         else:
@@ -227,7 +227,7 @@ def _diffusion(put, kind, width, length):
 
 def _column_contacts(put, x, width):
     """licon, li1 and mcon of the diffusion column whose left edge is at x; returns the
-    box that the column's met1 must cover."""
+    box that the column's met1 must cover and the bottom of its li1."""
     half = tech.rule("licon.1") / 2
     left = x + CONTACT_TO_GATE
     right = left + tech.rule("licon.1")
@@ -241,7 +241,7 @@ def _column_contacts(put, x, width):
     for centre in mcons:
         put("mcon", left, centre - half, right, centre + half)
     return (left - tech.rule("m1.4"), mcons[0] - half - tech.rule("m1.5"),
-            right + tech.rule("m1.4"), mcons[-1] + half + tech.rule("m1.5"))
+            right + tech.rule("m1.4"), mcons[-1] + half + tech.rule("m1.5")), li_bottom
 
 
 # Rows of matched devices
@@ -362,7 +362,7 @@ def mos_row(cell, kind, x, y, width, length, fingers, units, source, body, track
     columns = []
     for column in range(count + 1):
         net = source if column % 2 == 0 else units[(column - 1) // fingers].drain
-        metal_left, _, metal_right, metal_top = _column_contacts(put, column * pitch, width)
+        (metal_left, _, metal_right, metal_top), _ = _column_contacts(put, column * pitch, width)
         track = local(tracks[net])
         put("met1", metal_left, track, metal_right, metal_top)
         centre = x + column_centre(column, length)
@@ -399,9 +399,11 @@ def dummy_island(cell, kind, x, y, width, length, fingers, body, name, flip=Fals
     npc = tech.rule("licon.15")
     put("npc", cuts[0] - npc, cut_bottom - npc, cuts[-1] + 2 * half + npc, cut_top + npc)
     for column in range(fingers + 1):
-        metal_left, _, metal_right, metal_top = _column_contacts(put, column * pitch, width)
+        (metal_left, _, metal_right, metal_top), li_bottom = _column_contacts(put, column * pitch, width)
         left = metal_left + tech.rule("m1.4")
-        put("li", left, cut_bottom, left + 2 * half, tech.rule("licon.5c"))
+        # The tie reaches the column's li1, which starts higher where the cuts are spread
+        # over a width with room to spare; a gap there is a notch that fails li.3.
+        put("li", left, cut_bottom, left + 2 * half, max(tech.rule("licon.5c"), li_bottom))
         put("mcon", left, cut_bottom, left + 2 * half, cut_top)
         put("met1", metal_left, cut_bottom - tech.rule("m1.4"), metal_right, metal_top)
     first = column_centre(0, length) - half

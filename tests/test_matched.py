@@ -3,8 +3,10 @@ that goes with the drawing."""
 
 from collections import Counter
 
+import klayout.db as db
 import pytest
 
+from moonlit import tech
 from moonlit.primitives import matched
 from moonlit.primitives.diff_pair import diff_pair
 from moonlit.primitives.mirror import mirror
@@ -125,3 +127,13 @@ def test_mirror_netlist():
     assert cell.pins == ["d0", "d1", "d2", "s", "well"]
     assert devices_of(cell) == {("d0", "d0", "s", "well"): 2, ("d1", "d0", "s", "well"): 4,
                                 ("d2", "d0", "s", "well"): 8, ("well", "well", "well", "well"): 4}
+
+
+# drawing
+
+@pytest.mark.parametrize("width", [0.45, 0.455, 0.5, 0.63, 0.635, 12.535, 13.585])
+@pytest.mark.parametrize("pattern", ["ABBA", "AB/BA"])
+def test_dummy_ties_leave_no_li_notch(width, pattern):
+    cell = diff_pair("nfet", w=width, l=0.27, units=2, fingers=2, pattern=pattern, dummies=1)
+    li = db.Region(cell.cell.begin_shapes_rec(cell.layer("li"))).merged()
+    assert li.space_check(round(tech.rule("li.3") / tech.DBU)).is_empty()
