@@ -249,11 +249,18 @@ def _column_contacts(put, x, width):
 GATE_CONTACT_LENGTH = tech.rule("licon.1") + 2 * tech.rule("licon.8")
 FIRST_LEVEL = GATE_GAP + tech.rule("licon.8a")
 LEVEL_PITCH = 0.45
-TRACK = 0.32
-TRACK_PITCH = 0.5
+# A track is just wide enough to hold a via1 with m2.4 across it; m2.5 is kept along
+# it, so a via needs no met2 pad and tracks stand at m2.2 from each other.
+TRACK = tech.rule("via.1a") + 2 * tech.rule("m2.4")
+TRACK_PITCH = TRACK + tech.rule("m2.2")
+TRACK_END = tech.rule("via.1a") / 2 + tech.rule("m2.5")
 TRACK_GAP = 0.3
 RISER_GAP = 0.5
+RISER_PITCH = 0.5
 ISLAND_GAP = tech.rule("difftap.3")
+
+
+MAX_ISLAND_FINGERS = 4 * tech.MAX_FINGERS
 
 
 class Unit:
@@ -366,7 +373,7 @@ def mos_row(cell, kind, x, y, width, length, fingers, units, source, body, track
         track = local(tracks[net])
         put("met1", metal_left, track, metal_right, metal_top)
         centre = x + column_centre(column, length)
-        draw.via(cell, centre, tracks[net])
+        draw.via(cell, centre, tracks[net], met2=False)
         columns.append((net, centre))
 
     model = MOS_MODELS[kind]
@@ -381,8 +388,10 @@ def mos_row(cell, kind, x, y, width, length, fingers, units, source, body, track
 
 def dummy_island(cell, kind, x, y, width, length, fingers, body, name, flip=False):
     """Draws `fingers` dummy gates on a diffusion of their own, with gate, drain and
-    source joined on li1 to a met1 strip on the track side; returns that strip's box."""
-    width, length, fingers = check_mos_size(kind, width, length, fingers)
+    source joined on li1 to a met1 strip on the track side; returns that strip's box.
+    An island may close a whole row, so it takes more fingers than one device."""
+    width, length, _ = check_mos_size(kind, width, length, 1)
+    fingers = tech.count("fingers", fingers, 1, MAX_ISLAND_FINGERS)
     put, _, drawn = _placer(cell, x, y, width, flip)
     pitch = length + SD_LENGTH
     _diffusion(put, kind, width, island_length(fingers, length))

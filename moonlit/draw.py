@@ -75,13 +75,16 @@ def strap(cell, layer, x0, y0, x1, y1, width):
     raise ValueError("a strap runs horizontally or vertically")
 
 
-def via(cell, x, y):
-    """A via1 centred at (x, y) with met1 and met2 landings that keep via.5a and m2.5 all round."""
+def via(cell, x, y, met1=True, met2=True):
+    """A via1 centred at (x, y) with met1 and met2 landings that keep via.5a and m2.5 all
+    round; a landing left out is the caller's, such as a track that runs through."""
     half = tech.rule("via.1a") / 2
     rect(cell, "via", x - half, y - half, x + half, y + half)
     land = half + max(tech.rule("via.5a"), tech.rule("m2.5"))
-    rect(cell, "met1", x - land, y - land, x + land, y + land)
-    rect(cell, "met2", x - land, y - land, x + land, y + land)
+    if met1:
+        rect(cell, "met1", x - land, y - land, x + land, y + land)
+    if met2:
+        rect(cell, "met2", x - land, y - land, x + land, y + land)
 
 
 def cut_array(cell, layer, x0, y0, x1, y1, size, space):

@@ -93,3 +93,21 @@ def _tap_ring(cell, x0, y0, x1, y1, implant, port):
     label = draw.box(metal[0], metal[1], metal[2], metal[1] + METAL_WIDTH)
     cell.add_port(port, "met1", label)
     return Ring((x0, y0, x1, y1), (x0 - width, y0 - width, x1 + width, y1 + width), centre)
+
+
+def strip(ring, cell, x, implant, enclosure):
+    """A tap strip across `ring` from its bottom side to its top, centred at x, with the
+    ring's licon, li1, mcon and met1 all along it, so each side of it is a closed ring of
+    its own. `enclosure` is the implant's reach beyond the tap on either side."""
+    if not tech.on_grid(x) or not ring.inner[0] < x < ring.inner[2]:
+        raise ValueError(f"strip x {x} um is off the grid or outside the ring")
+    bottom, top = ring.centre[1], ring.centre[3]
+    half = TAP_WIDTH / 2
+    draw.rect(cell, "tap", x - half, bottom, x + half, top)
+    draw.rect(cell, implant, x - half - enclosure, ring.inner[1], x + half + enclosure, ring.inner[3])
+    for layer in ("li", "met1"):
+        draw.rect(cell, layer, x - METAL_WIDTH / 2, bottom, x + METAL_WIDTH / 2, top)
+    for layer, size, space in (("licon", tech.rule("licon.1"), tech.rule("licon.2")),
+                               ("mcon", tech.rule("ct.1"), tech.rule("ct.2"))):
+        draw.cut_row(cell, layer, x - size / 2, bottom + size / 2 + space, x + size / 2, top - size / 2 - space,
+                     size, space)
