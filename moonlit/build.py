@@ -29,7 +29,7 @@ def cells():
         mos.pfet(w=4.0, l=1.0, fingers=3, name="pfet_w4_l1_f3"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, name="tgate_mux"),
         tgate(wn=2.5, wp=2.5, l=0.15, fingers_n=2, fingers_p=2, inverter=True, name="tgate_mux_inv"),
-    ] + matched() + capacitors()
+    ] + matched() + sizes() + capacitors()
 
 
 def matched():
@@ -51,6 +51,26 @@ def matched():
                    name=f"{short}mirror_w1_l8_cross"),
         ]
     return built
+
+
+def sizes():
+    """Edge sizes that the generators once could not draw: widths whose contact columns
+    leave room to spare (0.455 and 13.585 um), cells tall enough to need tap strips
+    for LU.2 and LU.3, mirrors of 8 and 9 devices, and two-row dummy rows of 68 fingers."""
+    return [
+        diff_pair("nfet", w=0.455, l=0.27, units=2, fingers=2, pattern="ABBA", dummies=1, name="npair_w0p455_l0p27"),
+        mirror("pfet", w=13.585, l=0.5, ratios=[2, 2], fingers=2, pattern="ABBA", dummies=1,
+               name="pmirror_w13p585_l0p5_1to1"),
+        diff_pair("nfet", w=6.5, l=0.5, units=2, fingers=8, pattern="AB/BA", dummies=1, name="npair_w6p5_l0p5_cross"),
+        diff_pair("pfet", w=6.5, l=0.5, units=2, fingers=8, pattern="AB/BA", dummies=1, name="ppair_w6p5_l0p5_cross"),
+        mirror("pfet", w=26, l=0.5, ratios=[2, 4], fingers=4, pattern="ABBA", dummies=1, name="pmirror_w26_l0p5_1to2"),
+        mirror("nfet", w=0.42, l=0.27, ratios=[1, 2, 2, 2, 2, 2, 2, 2], fingers=2, pattern="ABBA", dummies=0,
+               name="nmirror_w0p42_l0p27_7out"),
+        mirror("nfet", w=0.42, l=0.27, ratios=[1] + [2] * 8, fingers=2, pattern="ABBA", dummies=1,
+               name="nmirror_w0p42_l0p27_8out"),
+        diff_pair("nfet", w=0.42, l=0.27, units=2, fingers=34, pattern="AB/BA", dummies=1,
+                  name="npair_w0p42_l0p27_f34_cross"),
+    ]
 
 
 def capacitors():

@@ -308,11 +308,11 @@ def test_command_exits_non_zero(case, message, tmp_path):
 
 @pytest.fixture(scope="module")
 def matched():
-    return build.matched()
+    return build.matched() + build.sizes()
 
 
 def test_every_built_pair_and_mirror_passes(matched, tmp_path, capsys):
-    assert len(matched) == 12
+    assert len(matched) == 20
     for cell in matched:
         path = cases.write(cell, tmp_path)
         report = centroid.check(*gdsfile.read(path))
