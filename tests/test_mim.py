@@ -4,8 +4,10 @@ capacitors, the model card's hand equations against ngspice, and the rows' limit
 import math
 import re
 import statistics
+import string
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 
 import klayout.db as db
 import pytest
@@ -84,11 +86,85 @@ def test_binary_set_has_no_capacitor_beside_itself():
     assert order == [2, 1, 2, 0, 2, 1, 2]
 
 
-def test_pair_pattern_gives_each_side_one_neighbour_of_its_own():
-    order = module.columns("ABBABAAB", [4, 4])[1]
-    beside = [(left, right) for left, right in zip(order, order[1:]) if left == right]
-    assert sorted(beside) == [(0, 0), (1, 1)]
-    assert {order[0], order[-1]} == {0, 1}
+def letters(order):
+    return "".join(string.ascii_uppercase[owner] for owner in order)
+
+
+@pytest.mark.parametrize("w, l, counts, rows, pattern", [
+    (8, 8, [4, 4], 1, "ABBABAAB"),
+    (8, 8, [8, 8], 2, "ABBABAAB"),
+    (8, 8, [6, 6], 1, "ABABBBAAABAB"),
+    (8, 8, [2, 2], 1, "BAAB"),
+    (8, 8, [2, 4], 2, "BAB"),
+    (5, 5, [1, 2, 4], 1, "CBCACBC"),
+    (15.7, 15.7, [4], 2, "AA"),
+    (15.7, 2, [4], 4, "A"),
+])
+def test_automatic_order(w, l, counts, rows, pattern):
+    chosen = module.automatic(w, l, counts)
+    assert (chosen[0], letters(chosen[1])) == (rows, pattern)
+    assert module.columns(pattern, counts) == chosen
+
+
+def test_old_order_of_the_pair_is_no_longer_chosen():
+    old = module.columns("BAAB", [4, 4])
+    assert module.automatic(8, 8, [4, 4]) != old
+    assert module.rank(old[1], [2, 2]) == (1, 1)
+    assert module.rank(module.automatic(8, 8, [4, 4])[1], [4, 4]) == (0, 2)
+
+
+@pytest.mark.parametrize("counts", [[4, 4], [6, 6], [8, 8], [12, 12], [24, 24]])
+def test_automatic_pair_sides_are_mirror_images(counts):
+    rows, order = module.automatic(8, 8, counts)
+    assert order[::-1] == [1 - owner for owner in order]
+    own = module.own_neighbours(order, 2)
+    assert own[0] == own[1] > 0
+    module.columns(letters(order), counts)
+
+
+@pytest.mark.parametrize("width", range(1, 13))
+def test_anti_palindrome_only_for_even_widths_from_four(width):
+    order = module.anti_palindrome(width)
+    if width % 2 or width == 2:
+        assert order is None
+        return
+    assert order[::-1] == [1 - owner for owner in order]
+    assert module.columns(letters(order), [width, width])[1] == order
+    if width == 4:
+        assert [column for column, owner in enumerate(order) if owner == 0] == [0, 3, 5, 6]
+
+
+@pytest.mark.parametrize("pattern, widths, spread, beside", [
+    ("ABBABAAB", [4, 4], 0, 2),
+    ("BAAB", [2, 2], 1, 1),
+    ("ABBA", [2, 2], 1, 1),
+    ("BABAABAB", [4, 4], Fraction(1, 2), 1),
+    ("ABABBABA", [4, 4], Fraction(1, 2), 1),
+    ("BBABBABB", [2, 6], 1, 3),
+    ("BBBAABBB", [2, 6], Fraction(1, 3), 5),
+    ("CBCACBC", [1, 2, 4], 0, 0),
+    ("AAAA", [4], 0, 0),
+])
+def test_rank_of_an_order(pattern, widths, spread, beside):
+    order = [string.ascii_uppercase.index(letter) for letter in pattern]
+    assert module.rank(order, widths) == (spread, beside)
+
+
+# (better, worse) candidates as automatic makes them: (spread, beside, squareness), rows, order
+RIVALS = {
+    "spread_before_beside": (((Fraction(0), 2, 2.19), 1, [0, 1, 1, 0, 1, 0, 0, 1]),
+                             ((Fraction(1), 1, 0.81), 2, [1, 0, 0, 1])),
+    "beside_before_squareness": (((Fraction(1, 2), 1, 2.0), 1, [1, 0, 1, 0, 0, 1, 0, 1]),
+                                 ((Fraction(1, 2), 2, 0.1), 2, [1, 0, 0, 1])),
+    "squareness_last": (((Fraction(0), 0, 0.065), 2, [0, 0]), ((Fraction(0), 0, 1.32), 4, [0])),
+    "spread_just_less": (((Fraction(1, 3), 5, 1.0), 1, [1, 1, 1, 0, 0, 1, 1, 1]),
+                         ((Fraction(1, 3) + Fraction(1, 1000), 0, 0.0), 1, [1, 1, 0, 1, 1, 0, 1, 1])),
+}
+
+
+@pytest.mark.parametrize("better, worse", RIVALS.values(), ids=RIVALS.keys())
+def test_best_takes_the_better_in_either_order(better, worse):
+    assert module.best([better, worse]) == module.best([worse, better]) == better[1:]
 
 
 # drawing
@@ -135,6 +211,11 @@ def test_units_of_a_capacitor_match_its_counts():
         tops = [device.nodes[0] for device in CELLS[name].devices.values() if device.nodes[0] != "VSS"]
         assert [tops.count(f"top{number}") for number in range(1, len(counts) + 1)] == counts
 
+
+
+def test_pair_is_built_in_the_automatic_order():
+    tops = [device.nodes[0] for name, device in CELLS["mim_pair_w8_c4_4"].devices.items() if name.startswith("XC")]
+    assert "".join("AB"[int(top[-1]) - 1] for top in tops) == "ABBABAAB"
 
 # the bench against planted capacitors
 

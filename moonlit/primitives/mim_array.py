@@ -1,17 +1,22 @@
 """Capacitors of identical cap_mim_m3_1 units about a common centre, in a closed p-tap ring.
 
 Each column of the core holds `rows` units of one capacitor, and the columns stand in
-an order whose columns of each capacitor average to the middle column ("ABBA",
-"CBCACBC"), so every capacitor's centroid is the centre of the array. A column's top plates join on a met4 strap and its bottom
-plates on a met3 strip, or one met3 sheet spans the core when the bottom plate is
-shared. Each column leaves through the channel on its outer side, so the wiring is a
-mirror image about the centre: the top on a met4 leg up to a met3 bus of its capacitor
-above the array, the bottom on a met3 leg down to a met4 bus below it. A ring of dummy units, both plates on VSS, surrounds the core.
+an order whose columns of each capacitor average to the middle column ("ABBABAAB",
+"CBCACBC"), so every capacitor's centroid is the centre of the array. Magic couples a
+top strip to the bottom plates of the columns beside it, so a column beside one of its
+own capacitor reads larger, and the automatic order keeps such neighbours few and gives
+every capacitor the same share of them where it can. A column's top plates join on a
+met4 strap and its bottom plates on a met3 strip, or one met3 sheet spans the core when
+the bottom plate is shared. Each column leaves through the channel on its outer side, so
+the wiring is a mirror image about the centre: the top on a met4 leg up to a met3 bus of
+its capacitor above the array, the bottom on a met3 leg down to a met4 bus below it. A
+ring of dummy units, both plates on VSS, surrounds the core.
 """
 
 import math
 import numbers
 import string
+from fractions import Fraction
 
 from moonlit import devices, draw, rings, tech
 from moonlit.cell import Cell
@@ -58,8 +63,9 @@ def check_counts(counts):
 
 
 def automatic(w, l, counts):
-    """(rows, column order) of the squarest core whose columns read the same from both ends."""
-    shapes = []
+    """(rows, column order) of the best centred core over every choice of rows: the least
+    unequal share of own neighbours, then the fewest own neighbours, then the squarest."""
+    candidates = []
     for rows in range(1, math.gcd(*counts) + 1):
         if any(count % rows for count in counts):
             continue
@@ -68,13 +74,78 @@ def automatic(w, l, counts):
             continue
         width = sum(widths) * (w + COLUMN_GAP)
         height = rows * (l + ROW_GAP)
-        shapes.append((abs(math.log(width / height)), rows, widths))
-    if not shapes:
+        squareness = abs(math.log(width / height))
+        for order in orders(widths):
+            candidates.append((rank(order, widths) + (squareness,), rows, order))
+    if not candidates:
         raise ValueError(f"counts {counts} cannot be centred: in every choice of rows more than one capacitor "
                          f"has an odd number of columns; double the counts, for example "
                          f"{[2 * count for count in counts]}")
-    _, rows, widths = min(shapes)
-    return rows, palindrome(widths)
+    return best(candidates)
+
+
+def best(candidates):
+    """(rows, order) of the least of (rank, rows, order) candidates."""
+    _, rows, order = min(candidates)
+    return rows, order
+
+
+def orders(widths):
+    """The centred orders tried for one choice of rows: the palindrome, and for two
+    capacitors of equal width the order that the mirror image swaps, where there is one."""
+    found = [palindrome(widths)]
+    if len(widths) == 2 and widths[0] == widths[1]:
+        swapped = anti_palindrome(widths[0])
+        if swapped is not None:
+            found.append(swapped)
+    return found
+
+
+def own_neighbours(order, count):
+    """For each of `count` capacitors, how many of its columns' sides face a column of its own."""
+    own = [0] * count
+    for left, right in zip(order, order[1:]):
+        if left == right:
+            own[left] += 2
+    return own
+
+
+def rank(order, widths):
+    """(spread of the own-neighbour share per column between the capacitors, number of
+    adjacent column pairs of one capacitor). A lone capacitor matches nothing, so it ranks
+    (0, 0) in every order and only squareness decides its shape."""
+    if len(widths) == 1:
+        return Fraction(0), 0
+    own = own_neighbours(order, len(widths))
+    shares = [Fraction(sides, width) for sides, width in zip(own, widths)]
+    return max(shares) - min(shares), sum(own) // 2
+
+
+def anti_palindrome(width):
+    """Column order of two capacitors of `width` columns each, both centred, whose mirror
+    image about the centre swaps them, with the fewest own neighbours (the first such order
+    where several tie); None where there is none, as for an odd width or 2.
+
+    Column k and its mirror hold one column of each, so the left half fixes the order and
+    both capacitors have the same surroundings. The left half is searched over the sum of
+    capacitor 0's columns, which must be width times the centre."""
+    total = 2 * width
+    states = {(0, None): (0, [])}
+    for column in range(width):
+        mirror = total - 1 - column
+        following = {}
+        for (placed, last), (beside, half) in states.items():
+            for owner, place in ((0, column), (1, mirror)):
+                key = (placed + place, owner)
+                value = (beside + (owner == last), half + [owner])
+                if key not in following or value < following[key]:
+                    following[key] = value
+        states = following
+    found = [value for (placed, _), value in states.items() if 2 * placed == width * (total - 1)]
+    if not found:
+        return None
+    _, half = min(found)
+    return half + [1 - owner for owner in reversed(half)]
 
 
 def palindrome(widths):
@@ -137,7 +208,7 @@ def pins(counts, bottom):
 def mim_array(w, l, counts, pattern=None, dummies=1, bottom="shared", name=None, kit=tech.KIT):
     """counts[k] units of w by l um for capacitor k + 1, its top plate topK on met4 and its
     bottom plate on met3, botK or the shared bot. `pattern` gives the column order by
-    letter (A for counts[0]); without it the squarest centred core is chosen."""
+    letter (A for counts[0]); without it the core is chosen by `automatic`."""
     w, l, counts, dummies, bottom, rows, order = check(w, l, counts, pattern, dummies, bottom, kit)
     if name is None:
         name = default_name(w, l, counts, pattern, dummies, bottom)
