@@ -54,11 +54,12 @@ def matched():
 
 
 def capacitors():
-    """MIM arrays: the buffer's 2 pF Miller capacitor, the sampler's matched pair and a
-    binary set, all in their automatic order. The pair's gives each side one column beside
-    its own kind and one column beside the dummies."""
+    """MIM arrays: the buffer's 2 pF Miller capacitor with and without its dummy ring, the
+    sampler's matched pair and a binary set, all in their automatic order. The pair's gives
+    each side one column beside its own kind and one column beside the dummies."""
     return [
         mim_array(w=15.7, l=15.7, counts=[4], bottom="shared", name="mim_miller_w15p7_c4"),
+        mim_array(w=15.7, l=15.7, counts=[4], dummies=0, bottom="shared", name="mim_miller_w15p7_c4_d0"),
         mim_array(w=8, l=8, counts=[4, 4], bottom="each", name="mim_pair_w8_c4_4"),
         mim_array(w=5, l=5, counts=[1, 2, 4], bottom="each", name="mim_binary_w5_c1_2_4"),
     ]

@@ -380,7 +380,7 @@ def move_capm(path, net, index, dx):
 
 def test_every_built_mim_array_passes(tmp_path, capsys):
     built = build.capacitors()
-    assert len(built) == 3
+    assert len(built) == 4
     for cell in built:
         path = cases.write(cell, tmp_path)
         report = centroid.check(*gdsfile.read(path))

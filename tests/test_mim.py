@@ -20,7 +20,8 @@ from moonlit.primitives.mim_array import mim_array, palindrome
 
 CELLS = {cell.name: cell for cell in build.capacitors()}
 # (cell, figure, w, units) of every capacitor on the bench
-CAPACITORS = [("mim_miller_w15p7_c4", "c1", 15.7, 4), ("mim_pair_w8_c4_4", "c1", 8, 4),
+CAPACITORS = [("mim_miller_w15p7_c4", "c1", 15.7, 4), ("mim_miller_w15p7_c4_d0", "c1", 15.7, 4),
+              ("mim_pair_w8_c4_4", "c1", 8, 4),
               ("mim_pair_w8_c4_4", "c2", 8, 4), ("mim_binary_w5_c1_2_4", "c1", 5, 1),
               ("mim_binary_w5_c1_2_4", "c2", 5, 2), ("mim_binary_w5_c1_2_4", "c3", 5, 4)]
 # (figure, w, units of the reference, units of the other) of every ratio on the bench
@@ -207,7 +208,8 @@ def test_units_and_ports(written, name):
 
 
 def test_units_of_a_capacitor_match_its_counts():
-    for name, counts in (("mim_miller_w15p7_c4", [4]), ("mim_pair_w8_c4_4", [4, 4]), ("mim_binary_w5_c1_2_4", [1, 2, 4])):
+    for name, counts in (("mim_miller_w15p7_c4", [4]), ("mim_miller_w15p7_c4_d0", [4]), ("mim_pair_w8_c4_4", [4, 4]),
+                         ("mim_binary_w5_c1_2_4", [1, 2, 4])):
         tops = [device.nodes[0] for device in CELLS[name].devices.values() if device.nodes[0] != "VSS"]
         assert [tops.count(f"top{number}") for number in range(1, len(counts) + 1)] == counts
 
@@ -231,7 +233,7 @@ def run_bench(folder, netlists, section="tt", extra=""):
     return {name: float(value) for name, value in ngspice(folder, deck)}
 
 
-PLANTED = {"c_miller": "1000f", "b_miller": "7f", "c_pair1": "500f", "c_pair2": "510f", "b_pair1": "3f",
+PLANTED = {"c_miller": "1000f", "b_miller": "7f", "c_miller0": "990f", "b_miller0": "6f", "c_pair1": "500f", "c_pair2": "510f", "b_pair1": "3f",
            "b_pair2": "4f", "c_binary1": "50f", "c_binary2": "101f", "c_binary3": "196f", "b_binary1": "1f",
            "b_binary2": "2f", "b_binary3": "3f"}
 
@@ -251,6 +253,7 @@ def test_bench_reads_planted_capacitors(tmp_path, swap):
     c1, c2 = (510, 500) if swap else (500, 510)
     expected = {
         "mim_miller_w15p7_c4_c1_ff": 1000, "mim_miller_w15p7_c4_bot_ff": 7,
+        "mim_miller_w15p7_c4_d0_c1_ff": 990, "mim_miller_w15p7_c4_d0_bot_ff": 6,
         "mim_pair_w8_c4_4_c1_ff": c1, "mim_pair_w8_c4_4_c2_ff": c2, "mim_pair_w8_c4_4_err_pct": 100 * (c2 / c1 - 1),
         "mim_pair_w8_c4_4_bot1_ff": 3, "mim_pair_w8_c4_4_bot2_ff": 4,
         "mim_binary_w5_c1_2_4_c1_ff": 50, "mim_binary_w5_c1_2_4_bot1_ff": 1, "mim_binary_w5_c1_2_4_bot2_ff": 2,
@@ -440,7 +443,7 @@ def bottom_metal(path, port):
     return found
 
 
-BOTTOMS = [("mim_miller_w15p7_c4", "bot"), ("mim_pair_w8_c4_4", "bot1"), ("mim_pair_w8_c4_4", "bot2"),
+BOTTOMS = [("mim_miller_w15p7_c4", "bot"), ("mim_miller_w15p7_c4_d0", "bot"), ("mim_pair_w8_c4_4", "bot1"), ("mim_pair_w8_c4_4", "bot2"),
            ("mim_binary_w5_c1_2_4", "bot1"), ("mim_binary_w5_c1_2_4", "bot2"), ("mim_binary_w5_c1_2_4", "bot3")]
 
 
@@ -453,9 +456,10 @@ def test_bottom_plate_limit_is_the_hand_value(written, specs, name, port):
     assert "min" not in row
 
 
-def test_shared_bottom_plate_has_no_met4(written):
-    (area3, _), (area4, _) = bottom_metal(written["mim_miller_w15p7_c4"], "bot")
-    # the sheet under two columns of two 15.7 um units, with the 0.14 um enclosure, and a leg
-    # of some 8 um2 down to the port
+# The sheet lies under two columns of two 15.7 um units, with the 0.14 um enclosure. Its
+# leg down to the port passes the dummy row (some 8 um2), or only the row gap without one.
+@pytest.mark.parametrize("name, low, high", [("mim_miller_w15p7_c4", 5, 10), ("mim_miller_w15p7_c4_d0", 0.5, 3)])
+def test_shared_bottom_plate_has_no_met4(written, name, low, high):
+    (area3, _), (area4, _) = bottom_metal(written[name], "bot")
     sheet = (2 * 15.7 + module.COLUMN_GAP + 0.28) * (2 * 15.7 + module.ROW_GAP + 0.28)
-    assert area4 == 0 and sheet + 5 < area3 < sheet + 10
+    assert area4 == 0 and sheet + low < area3 < sheet + high

@@ -23,7 +23,7 @@ DEVICES = {
               "ppair_w4_l0p5", "ppair_w2_l1", "ppair_w2_l2_cross"],
     "mirrors": ["nmirror_w2_l1_1to1", "nmirror_w2_l1_1to2to4", "nmirror_w1_l8_cross",
                 "pmirror_w2_l1_1to1", "pmirror_w2_l1_1to2to4", "pmirror_w1_l8_cross"],
-    "mim": ["mim_miller_w15p7_c4", "mim_pair_w8_c4_4", "mim_binary_w5_c1_2_4"],
+    "mim": ["mim_miller_w15p7_c4", "mim_miller_w15p7_c4_d0", "mim_pair_w8_c4_4", "mim_binary_w5_c1_2_4"],
     "res_string": ["res_string_16_l2p9"],
     "res_string_long": ["res_string_8_l5p8"],
     "tgate": ["tgate_mux"],

@@ -7,6 +7,12 @@ cb bot VSS {b_miller}
 ct top1 VSS 5f
 .ends mim_miller_w15p7_c4
 
+.subckt mim_miller_w15p7_c4_d0 top1 bot VSS
+c1 top1 bot {c_miller0}
+cb bot VSS {b_miller0}
+ct top1 VSS 5f
+.ends mim_miller_w15p7_c4_d0
+
 .subckt mim_pair_w8_c4_4 top1 top2 bot1 bot2 VSS
 c1 top1 bot1 {c_pair1}
 c2 top2 bot2 {c_pair2}
