@@ -21,7 +21,7 @@ doc/primitives.rst.
 | `diff_pair(kind, w, l, units, fingers, pattern, dummies)` | two sides of `units` units in one row (`"ABBA"`) or two cross-coupled rows (`"AB/BA"`), dummies at the ends, in a p-tap or n-well ring | d1, d2, g1, g2, s, then VSS (nfet) or well (pfet) |
 | `mirror(kind, w, l, ratios, fingers, pattern, dummies)` | a diode-connected reference of `ratios[0]` units and outputs of `ratios[1:]` units, all centred on one point | d0, d1 ... dn, s, then VSS or well |
 | `rings.ptap_ring(cell, x0, y0, x1, y1, port)`, `rings.nwell_ring(...)` | a closed p-tap ring, or an n-well with a closed n-tap ring, drawn into `cell` around the box (um); every primitive calls one | the ring's met1, labelled `port` (VSS, VDD or well) |
-| `mim_array(w, l, counts, pattern, dummies, bottom)` | capacitors of `counts` identical w by l units in columns about a common centre, a ring of dummy units on VSS, a p-tap ring | top1 ... topn, then bot (`bottom="shared"`) or bot1 ... botn (`"each"`), VSS |
+| `mim_array(w, l, counts, pattern, dummies, bottom)` | capacitors of `counts` identical w by l units in columns about a common centre, a ring of dummy units on VSS (none with `dummies=0`), a p-tap ring | top1 ... topn, then bot (`bottom="shared"`) or bot1 ... botn (`"each"`), VSS |
 
 Each cell declares its pin order once, and its subcircuit and every testbench follow
 it. A default cell name carries every argument that changes the layout (for example
