@@ -4,8 +4,10 @@ capacitors, the model card's hand equations against ngspice, and the rows' limit
 import math
 import re
 import statistics
+import string
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 
 import klayout.db as db
 import pytest
@@ -18,7 +20,8 @@ from moonlit.primitives.mim_array import mim_array, palindrome
 
 CELLS = {cell.name: cell for cell in build.capacitors()}
 # (cell, figure, w, units) of every capacitor on the bench
-CAPACITORS = [("mim_miller_w15p7_c4", "c1", 15.7, 4), ("mim_pair_w8_c4_4", "c1", 8, 4),
+CAPACITORS = [("mim_miller_w15p7_c4", "c1", 15.7, 4), ("mim_miller_w15p7_c4_d0", "c1", 15.7, 4),
+              ("mim_pair_w8_c4_4", "c1", 8, 4),
               ("mim_pair_w8_c4_4", "c2", 8, 4), ("mim_binary_w5_c1_2_4", "c1", 5, 1),
               ("mim_binary_w5_c1_2_4", "c2", 5, 2), ("mim_binary_w5_c1_2_4", "c3", 5, 4)]
 # (figure, w, units of the reference, units of the other) of every ratio on the bench
@@ -84,11 +87,85 @@ def test_binary_set_has_no_capacitor_beside_itself():
     assert order == [2, 1, 2, 0, 2, 1, 2]
 
 
-def test_pair_pattern_gives_each_side_one_neighbour_of_its_own():
-    order = module.columns("ABBABAAB", [4, 4])[1]
-    beside = [(left, right) for left, right in zip(order, order[1:]) if left == right]
-    assert sorted(beside) == [(0, 0), (1, 1)]
-    assert {order[0], order[-1]} == {0, 1}
+def letters(order):
+    return "".join(string.ascii_uppercase[owner] for owner in order)
+
+
+@pytest.mark.parametrize("w, l, counts, rows, pattern", [
+    (8, 8, [4, 4], 1, "ABBABAAB"),
+    (8, 8, [8, 8], 2, "ABBABAAB"),
+    (8, 8, [6, 6], 1, "ABABBBAAABAB"),
+    (8, 8, [2, 2], 1, "BAAB"),
+    (8, 8, [2, 4], 2, "BAB"),
+    (5, 5, [1, 2, 4], 1, "CBCACBC"),
+    (15.7, 15.7, [4], 2, "AA"),
+    (15.7, 2, [4], 4, "A"),
+])
+def test_automatic_order(w, l, counts, rows, pattern):
+    chosen = module.automatic(w, l, counts)
+    assert (chosen[0], letters(chosen[1])) == (rows, pattern)
+    assert module.columns(pattern, counts) == chosen
+
+
+def test_old_order_of_the_pair_is_no_longer_chosen():
+    old = module.columns("BAAB", [4, 4])
+    assert module.automatic(8, 8, [4, 4]) != old
+    assert module.rank(old[1], [2, 2]) == (1, 1)
+    assert module.rank(module.automatic(8, 8, [4, 4])[1], [4, 4]) == (0, 2)
+
+
+@pytest.mark.parametrize("counts", [[4, 4], [6, 6], [8, 8], [12, 12], [24, 24]])
+def test_automatic_pair_sides_are_mirror_images(counts):
+    rows, order = module.automatic(8, 8, counts)
+    assert order[::-1] == [1 - owner for owner in order]
+    own = module.own_neighbours(order, 2)
+    assert own[0] == own[1] > 0
+    module.columns(letters(order), counts)
+
+
+@pytest.mark.parametrize("width", range(1, 13))
+def test_anti_palindrome_only_for_even_widths_from_four(width):
+    order = module.anti_palindrome(width)
+    if width % 2 or width == 2:
+        assert order is None
+        return
+    assert order[::-1] == [1 - owner for owner in order]
+    assert module.columns(letters(order), [width, width])[1] == order
+    if width == 4:
+        assert [column for column, owner in enumerate(order) if owner == 0] == [0, 3, 5, 6]
+
+
+@pytest.mark.parametrize("pattern, widths, spread, beside", [
+    ("ABBABAAB", [4, 4], 0, 2),
+    ("BAAB", [2, 2], 1, 1),
+    ("ABBA", [2, 2], 1, 1),
+    ("BABAABAB", [4, 4], Fraction(1, 2), 1),
+    ("ABABBABA", [4, 4], Fraction(1, 2), 1),
+    ("BBABBABB", [2, 6], 1, 3),
+    ("BBBAABBB", [2, 6], Fraction(1, 3), 5),
+    ("CBCACBC", [1, 2, 4], 0, 0),
+    ("AAAA", [4], 0, 0),
+])
+def test_rank_of_an_order(pattern, widths, spread, beside):
+    order = [string.ascii_uppercase.index(letter) for letter in pattern]
+    assert module.rank(order, widths) == (spread, beside)
+
+
+# (better, worse) candidates as automatic makes them: (spread, beside, squareness), rows, order
+RIVALS = {
+    "spread_before_beside": (((Fraction(0), 2, 2.19), 1, [0, 1, 1, 0, 1, 0, 0, 1]),
+                             ((Fraction(1), 1, 0.81), 2, [1, 0, 0, 1])),
+    "beside_before_squareness": (((Fraction(1, 2), 1, 2.0), 1, [1, 0, 1, 0, 0, 1, 0, 1]),
+                                 ((Fraction(1, 2), 2, 0.1), 2, [1, 0, 0, 1])),
+    "squareness_last": (((Fraction(0), 0, 0.065), 2, [0, 0]), ((Fraction(0), 0, 1.32), 4, [0])),
+    "spread_just_less": (((Fraction(1, 3), 5, 1.0), 1, [1, 1, 1, 0, 0, 1, 1, 1]),
+                         ((Fraction(1, 3) + Fraction(1, 1000), 0, 0.0), 1, [1, 1, 0, 1, 1, 0, 1, 1])),
+}
+
+
+@pytest.mark.parametrize("better, worse", RIVALS.values(), ids=RIVALS.keys())
+def test_best_takes_the_better_in_either_order(better, worse):
+    assert module.best([better, worse]) == module.best([worse, better]) == better[1:]
 
 
 # drawing
@@ -131,10 +208,16 @@ def test_units_and_ports(written, name):
 
 
 def test_units_of_a_capacitor_match_its_counts():
-    for name, counts in (("mim_miller_w15p7_c4", [4]), ("mim_pair_w8_c4_4", [4, 4]), ("mim_binary_w5_c1_2_4", [1, 2, 4])):
+    for name, counts in (("mim_miller_w15p7_c4", [4]), ("mim_miller_w15p7_c4_d0", [4]), ("mim_pair_w8_c4_4", [4, 4]),
+                         ("mim_binary_w5_c1_2_4", [1, 2, 4])):
         tops = [device.nodes[0] for device in CELLS[name].devices.values() if device.nodes[0] != "VSS"]
         assert [tops.count(f"top{number}") for number in range(1, len(counts) + 1)] == counts
 
+
+
+def test_pair_is_built_in_the_automatic_order():
+    tops = [device.nodes[0] for name, device in CELLS["mim_pair_w8_c4_4"].devices.items() if name.startswith("XC")]
+    assert "".join("AB"[int(top[-1]) - 1] for top in tops) == "ABBABAAB"
 
 # the bench against planted capacitors
 
@@ -150,7 +233,7 @@ def run_bench(folder, netlists, section="tt", extra=""):
     return {name: float(value) for name, value in ngspice(folder, deck)}
 
 
-PLANTED = {"c_miller": "1000f", "b_miller": "7f", "c_pair1": "500f", "c_pair2": "510f", "b_pair1": "3f",
+PLANTED = {"c_miller": "1000f", "b_miller": "7f", "c_miller0": "990f", "b_miller0": "6f", "c_pair1": "500f", "c_pair2": "510f", "b_pair1": "3f",
            "b_pair2": "4f", "c_binary1": "50f", "c_binary2": "101f", "c_binary3": "196f", "b_binary1": "1f",
            "b_binary2": "2f", "b_binary3": "3f"}
 
@@ -170,6 +253,7 @@ def test_bench_reads_planted_capacitors(tmp_path, swap):
     c1, c2 = (510, 500) if swap else (500, 510)
     expected = {
         "mim_miller_w15p7_c4_c1_ff": 1000, "mim_miller_w15p7_c4_bot_ff": 7,
+        "mim_miller_w15p7_c4_d0_c1_ff": 990, "mim_miller_w15p7_c4_d0_bot_ff": 6,
         "mim_pair_w8_c4_4_c1_ff": c1, "mim_pair_w8_c4_4_c2_ff": c2, "mim_pair_w8_c4_4_err_pct": 100 * (c2 / c1 - 1),
         "mim_pair_w8_c4_4_bot1_ff": 3, "mim_pair_w8_c4_4_bot2_ff": 4,
         "mim_binary_w5_c1_2_4_c1_ff": 50, "mim_binary_w5_c1_2_4_bot1_ff": 1, "mim_binary_w5_c1_2_4_bot2_ff": 2,
@@ -359,7 +443,7 @@ def bottom_metal(path, port):
     return found
 
 
-BOTTOMS = [("mim_miller_w15p7_c4", "bot"), ("mim_pair_w8_c4_4", "bot1"), ("mim_pair_w8_c4_4", "bot2"),
+BOTTOMS = [("mim_miller_w15p7_c4", "bot"), ("mim_miller_w15p7_c4_d0", "bot"), ("mim_pair_w8_c4_4", "bot1"), ("mim_pair_w8_c4_4", "bot2"),
            ("mim_binary_w5_c1_2_4", "bot1"), ("mim_binary_w5_c1_2_4", "bot2"), ("mim_binary_w5_c1_2_4", "bot3")]
 
 
@@ -372,9 +456,10 @@ def test_bottom_plate_limit_is_the_hand_value(written, specs, name, port):
     assert "min" not in row
 
 
-def test_shared_bottom_plate_has_no_met4(written):
-    (area3, _), (area4, _) = bottom_metal(written["mim_miller_w15p7_c4"], "bot")
-    # the sheet under two columns of two 15.7 um units, with the 0.14 um enclosure, and a leg
-    # of some 8 um2 down to the port
+# The sheet lies under two columns of two 15.7 um units, with the 0.14 um enclosure. Its
+# leg down to the port passes the dummy row (some 8 um2), or only the row gap without one.
+@pytest.mark.parametrize("name, low, high", [("mim_miller_w15p7_c4", 5, 10), ("mim_miller_w15p7_c4_d0", 0.5, 3)])
+def test_shared_bottom_plate_has_no_met4(written, name, low, high):
+    (area3, _), (area4, _) = bottom_metal(written[name], "bot")
     sheet = (2 * 15.7 + module.COLUMN_GAP + 0.28) * (2 * 15.7 + module.ROW_GAP + 0.28)
-    assert area4 == 0 and sheet + 5 < area3 < sheet + 10
+    assert area4 == 0 and sheet + low < area3 < sheet + high
