@@ -115,6 +115,9 @@ are marked with the step that builds them.
        mim_miller_w15p7_c4 is signed off with its extracted value at the
        capacitor-low corner as a row (mim_miller_c_ff, 1779 fF in the run at
        commit 7454f82), so the loop testbench can take Cc there (step 5).
+       mim_miller_w15p7_c4_d0, the same capacitor without a dummy ring
+       (1568 um2 against 5557 um2), is signed off under the same band
+       (1780.8 fF at the capacitor-low corner in the run at commit 1742a31).
    * - R6. vrefn buffer misses the settling row at the slow corner
      - At ss_n40C_1v62_rchigh the vrefn pfet input gives only 1.20 to 1.50 uS
        at 57 nA, against the 2.2 uS that a shared Cc assumed. Slewing 0.224 V
@@ -185,10 +188,11 @@ a testbench of its own.
 Later findings
 --------------
 
-Nine more findings came after the review, from a second reading of the plan
-and from trying the first signed-off cells. L3 and L4 concern the primitives
-and are covered now. The others concern parts of vref that are not drawn yet,
-and their rows stand in signoff/pending until their testbenches exist.
+Fifteen more findings came after the review, from a second reading of the
+plan and from trying the first signed-off cells. L3, L4 and L15 concern the
+primitives and are covered now. The others concern parts of vref that are not
+drawn yet, and their rows stand in signoff/pending until their testbenches
+exist.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -288,3 +292,68 @@ and their rows stand in signoff/pending until their testbenches exist.
      - An own settling row for both outputs at fs_n40C_1v62_rchigh with its
        supply at 1.98 V.
      - That row in signoff/vref.toml (step 6b), not built yet.
+   * - L10. The decoder has no power-down input
+     - At code 000 with pd high, a NOR3 of the three address lines still
+       raises sel0, so one select is wrong at every code and corner and the
+       addressed gate stays on in power-down.
+     - high
+     - Eight NOR4 gates of pd and the address lines, an inverter after each
+       for sel_b, and one inverter for pd_b.
+     - The decoder testbench, all eight codes with pd low and high at every
+       locked corner, own row of wrong selects at 0 (step 7b), not built yet.
+   * - L11. The multiplexer's drive is weakest at the bottom of the p range
+     - Code 7 at 1.62 V puts the tap at 0.99 V. The pfet has 0.99 V of Vsg
+       with 0.63 V of back bias and the nfet 0.63 V of Vgs, so Ron of a
+       1/0.15 gate is 529 kohm at sf and -40 C, and a Ron row taken from the
+       plan's "7 to 90 kohm" fails.
+     - medium
+     - The sizing code sizes the p multiplexer's pfet from that case, and the
+       own Ron row is 300 kohm at every corner.
+     - The multiplexer testbench at the top and bottom of each range at every
+       locked corner (step 7b), not built yet.
+   * - L12. Monte Carlo limits inside the 40-run scatter
+     - The ladder's hand 3 sigma at code 7 is 0.0737 dB with N = 464, and a
+       sigma from 40 runs has an 11 % standard error, so a ladder row at
+       0.08 dB fails about one healthy seed in five. Two buffer offsets of
+       1.3 mV give 0.133 dB on 0.362 V, not the 0.12 dB of the budget.
+     - medium
+     - The ladder's Monte Carlo row is 1.3 times the sizing code's hand
+       3 sigma, and the sizing code holds the hand value within 0.08 dB. The
+       gain budget reads 0.133 dB for the offsets and 0.215 dB in total.
+     - The ladder testbench (step 7a) and the sizing code's budget check
+       (step 6a), not built yet.
+   * - L13. Nothing checks the point-symmetric ladder placement
+     - A linear gradient cancels in every D(k)/N only when the placement is
+       point-symmetric, but no simulation sees positions. A placement with an
+       even number of rows moves Vdiff by 0.002 to 0.007 dB at 1 % per
+       100 um, and nothing would fail.
+     - low
+     - A test on the built GDS that the centres of units i and N-1-i sum to
+       twice the array's centre on the 5 nm grid, and a gradient study against
+       a raster in one direction.
+     - That test (step 7a), not built yet.
+   * - L14. A shorted ladder unit passes LVS
+     - LVS merges series units and allows 1 %, so one unit shorted in the
+       104-unit middle segment or a 116-unit spacer passes. A short in the top
+       spacer moves code 7 by +0.050 dB, which the 0.06 dB nominal gain row
+       does not catch.
+     - low
+     - None in the layout. The ladder's own systematic row (quantisation plus
+       0.005 dB, about 0.040 dB) fails it.
+     - The ladder testbench's systematic rows at every locked corner
+       (step 7a), not built yet.
+   * - L15. Large matched cells fail latch-up
+     - ``diff_pair("nfet", w=6.5, l=0.5, units=2, fingers=8,
+       pattern="AB/BA", dummies=1)``, 31.6 by 35.1 um, had diffusion more than
+       15 um from its only tap, the outer ring, and Magic's full rules failed
+       LU.2 (LU.3 for pfets). One-row cells failed from w = 26 um.
+     - medium
+     - A cell whose ring cannot tap every diffusion within 14 um gets tap
+       strips across it, joined to the ring, between groups of unit slots
+       that mirror each other about the centre. A unit too long to sit between
+       two strips is refused with LU.2 or LU.3 named.
+     - tests/test_matched.py: five tall pairs must have every diffusion within
+       14.9 um of a contacted tap and more than one ring hole, and a unit just
+       past the reach is refused. npair_w6p5_l0p5_cross, ppair_w6p5_l0p5_cross
+       (104 um a side) and pmirror_w26_l0p5_1to2 are signed off in
+       signoff/primitives.toml, whose drc runs Magic's full rules.
