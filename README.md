@@ -36,7 +36,10 @@ pfet_01v8, a value off the 5 nm grid, a count below one, and inverter sizes for 
 without an inverter. Pairs and mirrors also refuse an odd finger count (every unit
 starts and ends on the shared source), a gate shorter than 0.27 um (each finger holds
 its own poly contact) and counts that the pattern cannot centre: an odd number of
-units a side, more than one odd ratio in one row, or an odd ratio in two rows. A MIM
+units a side, more than one odd ratio in one row, or an odd ratio in two rows. A pair
+or mirror too tall for its ring to tap every diffusion gets tap strips across it
+between its units, and one whose single unit is too long to sit between two strips is
+refused with LU.2 or LU.3 named. A MIM
 array refuses a unit side below 2 um or above 30 um (the sides the kit's
 cap_mim_m3_1 takes), a count that is not a positive whole number, and a pattern or
 set of counts that it cannot centre, such as [1, 1, 2, 4], where two capacitors
