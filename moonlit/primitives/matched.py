@@ -5,7 +5,9 @@ the upper one the lower one turned end for end ("AB/BA"), so every device's cent
 is the centre of the array. Drains and the shared source run on met2 tracks on one
 side of a row (between the rows in the two-row pattern), gates on met1 strips on the
 other; two-row gates join on met2 risers beyond the ends. Dummy units on diffusions of
-their own close every row, and two-row arrays get a dummy row above and below.
+their own close every row, and two-row arrays get a dummy row above and below. A cell
+too tall for its ring to tap every diffusion within LU.2 or LU.3 gets tap strips
+across it between groups of units, and its gate nets cross them on met2.
 """
 
 import klayout.db as db
