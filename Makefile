@@ -34,15 +34,15 @@ pytest: build
 
 # Every device of every built layout in a closed ring of its own.
 check-rings: build
-	$(PYTHON) -m moonlit.ringcheck build/gds/*.gds
+	$(PYTHON) -m moonlit.checks.ringcheck build/gds/*.gds
 
 # Every kind of device drawn as often as the netlist lists it, dummies included.
 check-devices: build
-	$(PYTHON) -m moonlit.devicecount build/gds/*.gds
+	$(PYTHON) -m moonlit.checks.devicecount build/gds/*.gds
 
 # Every diff and tap of every built layout enclosed by its nsdm or psdm, by the PDK's rule.
 check-implants: build
-	$(PYTHON) -m moonlit.implantcheck build/gds/*.gds
+	$(PYTHON) -m moonlit.checks.implantcheck build/gds/*.gds
 
 # Every device of every built pair, mirror and MIM array with its centroid on the reference's.
 # A build without such a cell fails, so that a renamed cell is never skipped.
@@ -51,8 +51,8 @@ check-centroids: build
 		if [ -e "$$file" ]; then files="$$files $$file"; fi; \
 	done; \
 	if [ -z "$$files" ]; then echo "centroid check: ERROR no pair, mirror or MIM layout in build/gds"; exit 1; fi; \
-	echo "$(PYTHON) -m moonlit.centroid$$files"; \
-	$(PYTHON) -m moonlit.centroid $$files
+	echo "$(PYTHON) -m moonlit.checks.centroid$$files"; \
+	$(PYTHON) -m moonlit.checks.centroid $$files
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

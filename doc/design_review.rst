@@ -87,7 +87,7 @@ are marked with the step that builds them.
      - Every hole of the merged tap shape of one type counts as a ring. Each
        device must lie in the innermost hole of its type that contains it,
        with the ring's inner edge within a set distance of the device group.
-     - moonlit/ringcheck.py with its tests in tests/test_ringcheck.py: an
+     - moonlit/checks/ringcheck.py with its tests in tests/test_ringcheck.py: an
        outer ring with its inner ring removed, a missing ring, a gap in each
        of tap, licon and li1, a ring not contacted along one side, a device
        just past the set distance and a garbled GDS must fail; two rings
@@ -229,7 +229,7 @@ exist.
        passes. Dummies have every terminal on one net and netgen drops them
        from the comparison.
      - medium
-     - The device count check (``make check-devices``, moonlit/devicecount.py)
+     - The device count check (``make check-devices``, moonlit/checks/devicecount.py)
        counts the drawn devices of each kind, dummies included, against each
        cell's netlist. The row primitives:lvs:dummies of signoff/pending,
        whose reason starts with 'tool:', records the gap in LVS.
@@ -242,7 +242,7 @@ exist.
        diffusion by 0.100 um where nsd.5a asks 0.125 um, passes drc. The
        PDK's KLayout deck has no check of nsd.5a, psd.5a, nsd.5b or psd.5b.
      - low
-     - The implant check (``make check-implants``, moonlit/implantcheck.py)
+     - The implant check (``make check-implants``, moonlit/checks/implantcheck.py)
        measures the enclosure of every diff and tap by its implant in every
        built cell. The row primitives:drc:implants of signoff/pending, whose
        reason starts with 'tool:', records the gap in DRC.

@@ -7,7 +7,8 @@ psdm and urpm over the poly. Magic then reports l as the poly_res length, which
 is the l of the model and of our netlist.
 """
 
-from moonlit import bins, draw, tech
+from moonlit import draw, tech
+from moonlit.models import bins
 
 RES_MODEL = "sky130_fd_pr__res_xhigh_po"
 

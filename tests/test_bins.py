@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from conftest import library
 
-from moonlit import bins
+from moonlit.models import bins
 from moonlit.primitives.mos import nfet
 
 CASES = Path(__file__).parent / "cases"

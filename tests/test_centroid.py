@@ -7,8 +7,9 @@ import pytest
 
 from cases import centroid as cases
 from cases import rings as ring_cases
-from moonlit import build, centroid, draw, gdsfile, tech
-from moonlit.centroid import LIMIT
+from moonlit import build, draw, tech
+from moonlit.checks import centroid, gdsfile
+from moonlit.checks.centroid import LIMIT
 
 ABBA = "DABBAD"
 MIRROR = "D2120212_D"
@@ -299,7 +300,7 @@ def test_unreadable_layout_is_an_error(case, message, tmp_path, capsys):
 ], ids=["missing", "garbled", "no_labels"])
 def test_command_exits_non_zero(case, message, tmp_path):
     path = case(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "moonlit.centroid", str(path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "moonlit.checks.centroid", str(path)], capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout.startswith(message.format(path=path))
 

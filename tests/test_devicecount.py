@@ -5,9 +5,10 @@ import klayout.db as db
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import build, devicecount, draw, rings, tech
+from moonlit import build, draw, rings, tech
+from moonlit.checks import devicecount
 from moonlit.cell import Cell
-from moonlit.devicecount import CountError
+from moonlit.checks.devicecount import CountError
 
 STRING = "res_string_8_l5p8"
 STRING_FAIL = f"{STRING}: FAIL device counts differ: resistor 11 drawn, 12 listed"

@@ -3,8 +3,8 @@ import re
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import gdsfile, implantcheck, ringcheck
-from moonlit.gdsfile import LayoutError
+from moonlit.checks import gdsfile, implantcheck, ringcheck
+from moonlit.checks.gdsfile import LayoutError
 
 
 @pytest.mark.parametrize("case, message", ring_cases.UNREADABLE, ids=[case.__name__ for case, _ in ring_cases.UNREADABLE])

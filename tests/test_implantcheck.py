@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import build, gdsfile, implantcheck, tech
+from moonlit import build, tech
+from moonlit.checks import gdsfile, implantcheck
 
 NFET = "nfet_w2_l0p5_f4"
 PFET = "pfet_w4_l1_f3"

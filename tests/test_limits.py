@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from moonlit import resmodel
+from moonlit.models import resmodel
 
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff" / "primitives.toml"
 STRING_UNITS = 16

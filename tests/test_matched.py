@@ -6,7 +6,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from moonlit import centroid, ringcheck, tech
+from moonlit import tech
+from moonlit.checks import centroid, ringcheck
 from moonlit.primitives import matched
 from moonlit.primitives.diff_pair import diff_pair
 from moonlit.primitives.mirror import mirror

@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 from conftest import CASES, ROOT, library
 
-from moonlit import build, matching
+from moonlit import build
+from moonlit.models import matching
 
 SAMPLES = 40
 # A 40-sample sigma spreads by about 11 %; these bounds are three times that and still

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from moonlit import matching
+from moonlit.models import matching
 
 
 def kit_file(name):

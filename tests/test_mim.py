@@ -14,7 +14,9 @@ import pytest
 from conftest import CASES, ROOT, library
 from test_matched_hand import bench, ngspice
 
-from moonlit import build, capmodel, devicecount, gdsfile, ringcheck, tech
+from moonlit import build, tech
+from moonlit.checks import devicecount, gdsfile, ringcheck
+from moonlit.models import capmodel
 from moonlit.primitives import mim_array as module
 from moonlit.primitives.mim_array import mim_array, palindrome
 

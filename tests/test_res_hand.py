@@ -1,7 +1,7 @@
 import pytest
 from conftest import res_unit_ohm
 
-from moonlit import resmodel
+from moonlit.models import resmodel
 
 
 # Sizes where the body's length term, its width term with the current crowding

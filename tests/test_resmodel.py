@@ -1,7 +1,7 @@
 import pytest
 from conftest import res_unit_ohm
 
-from moonlit import resmodel
+from moonlit.models import resmodel
 
 # The PDK's combined library selects the resistor corner by section: ll and lh
 # include the low resistor parameters, hh and hl the high ones, each with tt

@@ -4,8 +4,9 @@ import klayout.db as db
 import pytest
 
 from cases import rings as ring_cases
-from moonlit import build, gdsfile, ringcheck, tech
-from moonlit.ringcheck import CONTACT_GAP, REACH
+from moonlit import build, tech
+from moonlit.checks import gdsfile, ringcheck
+from moonlit.checks.ringcheck import CONTACT_GAP, REACH
 
 NOT_IN_PTAP = "not inside a closed p-tap ring"
 NOT_IN_NTAP = "not inside an n-well with a closed n-tap ring"

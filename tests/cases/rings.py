@@ -7,7 +7,7 @@ import klayout.db as db
 
 from moonlit import devices, draw, rings, tech
 from moonlit.cell import Cell
-from moonlit.ringcheck import CONTACT_GAP, REACH
+from moonlit.checks.ringcheck import CONTACT_GAP, REACH
 
 WIDTH = 0.84
 LENGTH = 0.15

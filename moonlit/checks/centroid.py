@@ -19,7 +19,8 @@ import sys
 
 import klayout.db as db
 
-from moonlit import gdsfile, tech
+from moonlit import tech
+from moonlit.checks import gdsfile
 
 SOURCE = "s"
 BODY = ("VSS", "well")

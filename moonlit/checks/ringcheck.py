@@ -13,7 +13,8 @@ import sys
 
 import klayout.db as db
 
-from moonlit import gdsfile, tech
+from moonlit import tech
+from moonlit.checks import gdsfile
 
 REACH = 5.0          # greatest gap from a ring's inner edge to its device group, um
 BAND = 1.0           # how far outside a hole the ring's layers are looked for, um

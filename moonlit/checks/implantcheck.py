@@ -11,7 +11,8 @@ import sys
 
 import klayout.db as db
 
-from moonlit import gdsfile, tech
+from moonlit import tech
+from moonlit.checks import gdsfile
 
 RULES = {("diff", "nsdm"): "nsd.5a", ("diff", "psdm"): "psd.5a",
          ("tap", "nsdm"): "nsd.5b", ("tap", "psdm"): "psd.5b"}

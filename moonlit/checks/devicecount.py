@@ -13,7 +13,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from moonlit import gdsfile, ringcheck
+from moonlit.checks import gdsfile, ringcheck
 
 KINDS = ("nfet", "pfet", "resistor", "capacitor")
 MODELS = {
