@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 BENCHES := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
 
-.PHONY: all install build benches test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
+.PHONY: all install build benches symbols test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
 
 all: build
 
@@ -26,6 +26,11 @@ benches: $(BENCHES)
 
 build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xschem/netlist.sh
 	xschem/netlist.sh $< $@
+
+# The primitive symbols written afresh from their cells' declared pins. The build never
+# runs it, because the symbols are committed and the tests hold them to a fresh run.
+symbols: install
+	$(PYTHON) xschem/symbols.py
 
 # pytest's exit 5 means that no test ran, which is a failure here.
 pytest: build
