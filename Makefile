@@ -24,7 +24,9 @@ build: install benches
 # Every testbench schematic netlisted by xschem in batch mode, the deck that signoff runs.
 benches: $(BENCHES)
 
-build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xschem/netlist.sh
+# netlist.sh checks every deck's nets with the venv's python, so the venv comes first.
+build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xschem/netlist.sh \
+		moonlit/checks/benchnets.py | $(VENV)/installed
 	xschem/netlist.sh $< $@
 
 # pytest's exit 5 means that no test ran, which is a failure here.

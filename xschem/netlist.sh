@@ -14,6 +14,8 @@ rm -f "$deck"
 command -v xschem >/dev/null || { echo "$0: xschem is not on PATH" >&2; exit 1; }
 [ -f "$schematic" ] || { echo "$0: no schematic $schematic" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] || { echo "$0: PDK_ROOT is not set" >&2; exit 1; }
+python=$root/.venv/bin/python
+[ -x "$python" ] || { echo "$0: no $python for the net check of the deck; run make first" >&2; exit 1; }
 
 # xschem keeps start-up files in ~/.xschem, and a HOME inside the build folder
 # keeps a user's own xschemrc and recent files out of the netlist.
@@ -40,4 +42,16 @@ if [ $status -ne 0 ] || [ -n "${problems//$'\n'/}" ] || [ ! -s "$deck" ]; then
     rm -f "$deck"
     exit 1
 fi
+
+# A misspelled label still makes a legal deck, on a net that reaches one terminal.
+nets=$(PYTHONPATH=$root${PYTHONPATH:+:$PYTHONPATH} "$python" -m moonlit.checks.benchnets \
+       --schematic "$schematic" "$deck" 2>&1)
+status=$?
+if [ $status -ne 0 ]; then
+    echo "$0: netlisting $schematic failed on its nets (net check exit $status)" >&2
+    printf '%s\n' "$nets" >&2
+    rm -f "$deck"
+    exit 1
+fi
+printf '%s\n' "$nets"
 echo "netlisted $schematic into $deck"

@@ -1,1 +1,1 @@
-"""Layout checks on built GDS: rings, device counts, implants and centroids."""
+"""Checks of our own: rings, device counts, implants and centroids on built GDS, and the nets of testbench decks."""

@@ -87,6 +87,15 @@ under `$PDK_ROOT/sky130A/libs.tech/xschem` and our symbols in xschem/, so
 for editing. A missing symbol, a malformed schematic or a pin without a net label
 fails `make`.
 
+The netlist step then counts the terminals on every net of the deck with
+`python -m moonlit.checks.benchnets DECK`, so a misspelled label, whose net reaches one
+terminal, fails `make` as well and leaves no deck. A bench that leaves a net on one
+terminal on purpose names it on a probe line in its header code block, which the deck
+carries (the resistor-string benches list their unloaded taps as `* probes: t1 t2 ...`).
+A listed probe that reaches two terminals or more, or that is not a net of the deck,
+fails too, so a stale list cannot hide a typo. Ground is never flagged, and an element
+line that the check cannot read is an error.
+
 ## Tools
 
 | Tool | Use |
