@@ -1,8 +1,8 @@
 """Device drawings of our own: the res_xhigh_po unit, nfet_01v8, pfet_01v8 and the cap_mim_m3_1 unit.
 
 The unit is drawn the way Magic's sky130A technology reads a 2 kohm/sq poly
-resistor from GDS: poly under poly_res for the body, a head of res.head poly at
-each end holding one licon.1b by licon.1c slot per licon.8a column, and npc,
+resistor from GDS: poly under poly_res for the body, a head of poly at each end
+holding one licon.1b by licon.1c slot per licon.8a column, and npc,
 psdm and urpm over the poly. Magic then reports l as the poly_res length, which
 is the l of the model and of our netlist.
 """
@@ -31,11 +31,15 @@ def check_res_size(width, length, names=("width", "length")):
     return width, length
 
 
+# Head poly beyond poly_res: a licon.1c slot and licon.8a of poly beyond it
+RES_HEAD = tech.rule("licon.1c") + tech.rule("licon.8a")
+
+
 def res_slots(width):
     """x offsets (from the left poly edge) of the head slots across a unit of `width`."""
     slot = tech.rule("licon.1b")
     border = tech.rule("licon.8a")
-    space = 0.52
+    space = tech.RES_SLOT_SPACE
     count = max(1, int((width - 2 * border + space) // (slot + space)))
     span = count * slot + (count - 1) * space
     first = draw.snap((width - span) / 2)
@@ -52,7 +56,7 @@ def res_xhigh_po(cell, x, y, width, length):
     """Draws one unit with its left poly edge at x and its body from y to y + length.
     Returns the met1 boxes of the bottom and top heads, in um, as (x0, y0, x1, y1)."""
     width, length = check_res_size(width, length)
-    head = tech.rule("res.head")
+    head = RES_HEAD
     slot_width = tech.rule("licon.1b")
     slot_length = tech.rule("licon.1c")
     enclosure = tech.rule("li.5")
@@ -77,7 +81,7 @@ def res_xhigh_po(cell, x, y, width, length):
 
 def res_implants(cell, x0, y0, x1, y1):
     """npc and urpm over a group of units whose poly spans the box (um)."""
-    npc = tech.rule("npc.res")
+    npc = tech.RES_NPC_ENCLOSURE
     urpm = tech.rule("rpm.3")
     draw.rect(cell, "npc", x0 - npc, y0 - npc, x1 + npc, y1 + npc)
     grow_x = max(urpm, draw.snap((tech.rule("urpm.1a") - (x1 - x0)) / 2 + tech.GRID))
@@ -88,7 +92,7 @@ def res_implants(cell, x0, y0, x1, y1):
 # MOS devices
 
 MOS_MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-CONTACT_TO_GATE = 0.06
+CONTACT_TO_GATE = tech.rule("licon.11")
 SD_LENGTH = tech.rule("licon.1") + 2 * CONTACT_TO_GATE
 GATE_GAP = 0.2
 BAR_HEIGHT = tech.rule("licon.1") + 2 * tech.rule("licon.8a")

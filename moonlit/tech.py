@@ -130,20 +130,27 @@ RULES = {
     "capm.4": 0.14,       # capm enclosure of via3
     "capm.5": 0.14,       # capm to via3 outside it
     "capm.8": 0.14,       # capm to via2
-    # Magic keeps metal3 of any other plate 1.34 um from capm (capm.2b's 1.2 um plus
-    # capm.3), more than capm.11's 0.5 um; the KLayout deck also keeps met2 0.14 um away.
-    "capm.11": 1.34,
-    "capm.m2": 0.14,
+    "capm.2b": 1.2,       # capm spacing on different bottom plates
+    "capm.11": 0.5,       # capm to unrelated metal
     # implants over poly resistors
     "npc.1": 0.27,
     "npc.2": 0.27,
     "urpm.1a": 1.27,
     "urpm.2": 0.84,
     "rpm.3": 0.2,         # urpm enclosure of the resistor poly
-    "npc.res": 0.095,     # npc enclosure of the resistor poly, as Magic writes it
-    "psd.res": 0.11,      # psdm enclosure of the resistor poly, as Magic writes it
-    "res.head": 2.08,     # head poly beyond poly_res: a licon.1c slot and licon.8a poly beyond it
+    "licon.2b": 0.35,     # spacing of poly resistor contacts
 }
+
+# Where Magic needs more than a rule, the value goes under its own name.
+# Magic keeps metal3 of any other net 1.34 um from a capm (capm.2b plus capm.3), more
+# than capm.11, so the MIM wiring keeps Magic's spacing.
+MIM_METAL3_SPACE = 1.34
+# Magic writes a poly resistor contact as slots 0.52 um apart, more than licon.2b, and we
+# draw them there so that its slots and ours are the same.
+RES_SLOT_SPACE = 0.52
+# npc and psdm around the resistor poly, as Magic writes them
+RES_NPC_ENCLOSURE = 0.095
+RES_PSDM_ENCLOSURE = 0.11
 
 # Largest sizes the generators draw. Beyond them a designer places more cells
 # or more fingers.

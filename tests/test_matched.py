@@ -195,15 +195,15 @@ def test_short_pairs_keep_one_ring():
     assert sum(polygon.holes() for polygon in taps.each()) == 1
 
 
-@pytest.mark.parametrize("pattern, fingers", [("AB/BA", 30), ("ABBA", 32)])
+@pytest.mark.parametrize("pattern, fingers", [("AB/BA", 30), ("AB/BA", 32), ("ABBA", 32)])
 def test_longest_units_just_inside_the_reach(pattern, fingers):
     assert diff_pair("nfet", w=40, l=0.5, units=2, fingers=fingers, pattern=pattern, dummies=0).devices
 
 
 @pytest.mark.parametrize("kind, rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
 def test_a_unit_too_long_for_its_taps_is_refused(kind, rule):
-    with pytest.raises(ValueError, match=rf"^fingers 32 of l 0.5 um make a unit 25.57 um long, too long for {rule}"):
-        diff_pair(kind, w=40, l=0.5, units=2, fingers=32, pattern="AB/BA", dummies=0)
+    with pytest.raises(ValueError, match=rf"^fingers 34 of l 0.5 um make a unit 26.80 um long, too long for {rule}"):
+        diff_pair(kind, w=40, l=0.5, units=2, fingers=34, pattern="AB/BA", dummies=0)
 
 
 def test_strips_keep_the_centroids(tmp_path, capsys):

@@ -24,9 +24,14 @@ from moonlit.cell import Cell
 BOTTOMS = ("shared", "each")
 MAX_CAPACITORS = 4
 MAX_UNITS = 64
-COLUMN_GAP = 3.2      # a leg in the channel keeps capm.11 to the units on both sides
-ROW_GAP = 2.0         # a bottom jog below the core keeps capm.11 to the dummy row
 LEG = 0.4
+# A bottom leg runs down the channel between two dummies, and a bottom jog runs below the
+# core, above the dummy row; each keeps Magic's metal3 spacing to every capm of another net.
+# Both gaps keep 0.12 um more than that, as the arrays were signed off, because the limits
+# of their bottom-plate rows are set from the metal drawn at these gaps.
+GAP_MARGIN = 0.12
+COLUMN_GAP = draw.snap(2 * tech.MIM_METAL3_SPACE + LEG + GAP_MARGIN)
+ROW_GAP = draw.snap(tech.rule("capm.3") + LEG + tech.MIM_METAL3_SPACE + GAP_MARGIN)
 BUS_PITCH = 0.7
 RING_CLEARANCE = 0.3
 # Dummy ties: via3 on via2 beside the capm on the unit's outer side
@@ -309,7 +314,7 @@ def mim_array(w, l, counts, pattern=None, dummies=1, bottom="shared", name=None,
 
 def _bus(edge, owner, up):
     """(y0, y1) of the bus of capacitor `owner` beyond the array edge at y = `edge`."""
-    offset = tech.rule("capm.11") + owner * BUS_PITCH
+    offset = tech.MIM_METAL3_SPACE + owner * BUS_PITCH
     if up:
         return edge + offset, edge + offset + LEG
     return edge - offset - LEG, edge - offset

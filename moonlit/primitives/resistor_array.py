@@ -43,7 +43,7 @@ def resistor_array(units, width=0.69, length=2.9, dummies=1, connection="string"
     model = devices.res_model(width)
 
     pitch = draw.snap(width + UNIT_SPACE)
-    head = tech.rule("res.head")
+    head = devices.RES_HEAD
     count = units + 2 * dummies
     heads = []
     for index in range(count):

@@ -99,10 +99,10 @@ def good_resistor(folder):
     cell = Cell("good_resistor")
     width, length = 0.69, 2.9
     devices.res_xhigh_po(cell, 0.0, 0.0, width, length)
-    head = tech.rule("res.head")
+    head = devices.RES_HEAD
     poly = (0.0, -head, width, length + head)
     devices.res_implants(cell, *poly)
-    draw.rect(cell, "psdm", *_grown(poly, tech.rule("psd.res")))
+    draw.rect(cell, "psdm", *_grown(poly, tech.RES_PSDM_ENCLOSURE))
     rings.ptap_ring(cell, *rings.around(cell, CLEARANCE))
     return _write(cell, folder)
 
