@@ -3,6 +3,8 @@ PYTHON_EXE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
+# One pytest worker a core that this process may use
+JOBS ?= $(shell nproc)
 BENCHES := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
 
 .PHONY: all install build benches symbols test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
@@ -34,9 +36,11 @@ build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xs
 symbols: install
 	$(PYTHON) xschem/symbols.py
 
-# pytest's exit 5 means that no test ran, which is a failure here.
+# pytest's exit 5 means that no test ran, which is a failure here. Tests run in one
+# worker a core, each in folders of its own; tests that read one costly simulation
+# share an xdist group, so the simulation runs once.
 pytest: build
-	@$(PYTHON) -m pytest -q tests; status=$$?; \
+	@$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$status
 
 # Every device of every built layout in a closed ring of its own.

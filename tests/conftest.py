@@ -112,3 +112,17 @@ def res_unit_ohm(run, width, length, section):
     shutil.copy(CASES / "res_string_hand.spice", run / "run.spice")
     shutil.copy(CASES / "spiceinit", run / ".spiceinit")
     return figure(run, "unit_ohm")
+
+
+@pytest.fixture(scope="session")
+def res_units(tmp_path_factory):
+    """res_unit_ohm for (width, length, section), each simulated once in a folder of its
+    own and shared by the tests of one worker that read it."""
+    found = {}
+
+    def unit(width, length, section):
+        key = (width, length, section)
+        if key not in found:
+            found[key] = res_unit_ohm(tmp_path_factory.mktemp("res_unit"), width, length, section)
+        return found[key]
+    return unit

@@ -85,6 +85,7 @@ def fresh_bins():
 
 # moonlit against ngspice
 
+@pytest.mark.xdist_group("bin_runs")
 @pytest.mark.parametrize("size", SIZES, ids=size_id)
 def test_nfet_is_refused_exactly_where_ngspice_refuses(ngspice_runs, size):
     length, width = size
@@ -95,6 +96,7 @@ def test_nfet_is_refused_exactly_where_ngspice_refuses(ngspice_runs, size):
             nfet(w=width, l=length)
 
 
+@pytest.mark.xdist_group("bin_runs")
 @pytest.mark.parametrize("size", SIZES, ids=size_id)
 def test_has_bin_agrees_with_ngspice(ngspice_runs, size):
     length, width = size

@@ -1,3 +1,4 @@
+import functools
 import re
 
 import klayout.db as db
@@ -18,8 +19,14 @@ def run(paths, capsys):
     return code, capsys.readouterr().out.splitlines()
 
 
+@functools.cache
+def cells():
+    """Every signed-off cell, built once for the module's tests, which only write them."""
+    return {cell.name: cell for cell in build.cells()}
+
+
 def built(folder, name):
-    cell = next(cell for cell in build.cells() if cell.name == name)
+    cell = cells()[name]
     path = folder / f"{name}.gds"
     cell.write_gds(path)
     return path

@@ -86,19 +86,29 @@ def bench(name):
     return "\n".join(line for line in lines[1:] if not line.startswith("**")) + "\n"
 
 
-def gm_over_id(folder, name):
-    """gm/Id of a mirror's reference at its bench current, from two .op points 1 % apart."""
-    kind, _, _, _ = sizes(name)
-    cell = CELLS[name]
-    current = MIRROR_CURRENT[name]
-    nodes = " ".join({"s": "vdd" if kind == "pfet" else "0", "VSS": "0", "well": "vdd"}.get(pin, pin)
-                     for pin in cell.pins)
-    source = "iref vdd d0 {iset}" if kind == "nfet" else "iref d0 0 {iset}"
-    outputs = "".join(f"v{pin} {pin} 0 0.9\n" for pin in cell.pins if re.fullmatch(r"d[1-9]", pin))
-    deck = (f".param iset={current}\nvdd vdd 0 1.8\n{source}\n{outputs}x1 {nodes} {name}\n"
-            f".control\nop\nalterparam iset={current * 1.01}\nreset\nop\n"
-            f"let slope = ln(1.01) / abs(op2.v(d0) - op1.v(d0))\necho \"gm_over_id = $&slope\"\n.endc\n.end\n")
-    return run_deck(folder, deck, header("tt"))["gm_over_id"]
+def gm_over_id(folder, names):
+    """gm/Id of each mirror's reference at its bench current, from two .op points 1 % apart,
+    every mirror of `names` in one run with nodes of its own."""
+    lines, prints = [".param scale=1", "vdd vdd 0 1.8"], []
+    for index, name in enumerate(names):
+        kind, _, _, _ = sizes(name)
+        cell = CELLS[name]
+        current = MIRROR_CURRENT[name]
+        tag = f"m{index}"
+        rails = {"s": "vdd" if kind == "pfet" else "0", "VSS": "0", "well": "vdd"}
+        nodes = " ".join(rails.get(pin, f"{tag}_{pin}") for pin in cell.pins)
+        if kind == "nfet":
+            lines.append(f"i{tag} vdd {tag}_d0 {{{current}*scale}}")
+        else:
+            lines.append(f"i{tag} {tag}_d0 0 {{{current}*scale}}")
+        lines += [f"v{tag}_{pin} {tag}_{pin} 0 0.9" for pin in cell.pins if re.fullmatch(r"d[1-9]", pin)]
+        lines.append(f"x{tag} {nodes} {name}")
+        prints.append((name, f"ln(1.01) / abs(op2.v({tag}_d0) - op1.v({tag}_d0))"))
+    control = [".control", "op", "alterparam scale=1.01", "reset", "op"]
+    for index, (name, expression) in enumerate(prints):
+        control += [f"let slope{index} = {expression}", f'echo "{name} = $&slope{index}"']
+    deck = "\n".join(lines + control + [".endc", ".end"]) + "\n"
+    return run_deck(folder, deck, header("tt"))
 
 
 @pytest.fixture(scope="module")
@@ -109,8 +119,9 @@ def specs():
 
 @pytest.fixture(scope="module")
 def slopes(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gm_over_id")
-    return {name: gm_over_id(folder / name, name) for name in MIRRORS}
+    found = gm_over_id(tmp_path_factory.mktemp("gm_over_id"), MIRRORS)
+    assert sorted(found) == sorted(MIRRORS)
+    return found
 
 
 def active_cells():
@@ -213,6 +224,7 @@ def test_pair_limits_come_from_the_hand_sigma(specs, name):
     assert row["min"] == -row["max"]
 
 
+@pytest.mark.xdist_group("matched_hand_samples")
 @pytest.mark.parametrize("name, output", OUTPUTS)
 def test_mirror_limits_come_from_the_hand_sigma(specs, slopes, name, output):
     kind, w, l, fingers = sizes(name)
@@ -223,6 +235,7 @@ def test_mirror_limits_come_from_the_hand_sigma(specs, slopes, name, output):
     assert row["min"] == -row["max"]
 
 
+@pytest.mark.xdist_group("matched_hand_samples")
 def test_gm_over_id_of_a_mirror_by_hand(slopes):
     # below the weak-inversion bound 1/(n UT) with n about 1.3 at 27 C, and above the
     # strong-inversion 2/(Vgs - Vt) of a device some 0.4 V past threshold
@@ -232,6 +245,7 @@ def test_gm_over_id_of_a_mirror_by_hand(slopes):
 
 # Monte Carlo against the hand sigma
 
+@pytest.mark.xdist_group("matched_hand_samples")
 @pytest.mark.parametrize("name", PAIRS)
 def test_pair_offset_sigma_near_hand(samples, name):
     values = samples[f"{name}_offset_mv"]
@@ -240,6 +254,7 @@ def test_pair_offset_sigma_near_hand(samples, name):
     assert LOW < ratio < HIGH, f"{name}: Monte Carlo sigma is {ratio:.2f} of the hand sigma"
 
 
+@pytest.mark.xdist_group("matched_hand_samples")
 @pytest.mark.parametrize("name, output", OUTPUTS)
 def test_mirror_ratio_sigma_near_hand(samples, slopes, name, output):
     kind, w, l, fingers = sizes(name)

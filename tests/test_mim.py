@@ -296,6 +296,7 @@ def corners(tmp_path_factory):
 
 # At tt the perimeter term is 1.9 % of the 15.7 um unit and 6 % of the 5 um one, so 0.1 %
 # holds the equations to the model and still sees that term left out.
+@pytest.mark.xdist_group("mim_corners")
 @pytest.mark.parametrize("name, figure, w, units", CAPACITORS)
 @pytest.mark.parametrize("section, corner", [("tt", "nom"), ("ll", "low"), ("hh", "high")])
 def test_schematic_capacitance_is_the_model_card(corners, name, figure, w, units, section, corner):
@@ -307,6 +308,7 @@ def test_schematic_capacitance_is_the_model_card(corners, name, figure, w, units
         assert abs(simulated - area_only) > 10 * 1e-3 * simulated
 
 
+@pytest.mark.xdist_group("mim_corners")
 def test_schematic_has_no_bottom_plate_parasitic(corners):
     for name, value in corners["tt"].items():
         if re.fullmatch(r"mim_\w+_bot\d?_ff", name):
@@ -377,6 +379,7 @@ def doubled(tmp_path_factory):
     return monte_carlo(tmp_path_factory.mktemp("mim_mc_doubled"), mismatch=2)
 
 
+@pytest.mark.xdist_group("mim_samples")
 @pytest.mark.parametrize("figure, w, reference, other", RATIOS)
 def test_ratio_sigma_near_hand(samples, figure, w, reference, other):
     values = samples[figure]
@@ -385,6 +388,7 @@ def test_ratio_sigma_near_hand(samples, figure, w, reference, other):
     assert LOW < ratio < HIGH, f"{figure}: Monte Carlo sigma is {ratio:.2f} of the hand sigma"
 
 
+@pytest.mark.xdist_group("mim_doubled")
 @pytest.mark.parametrize("figure, w, reference, other", RATIOS)
 def test_doubled_mismatch_fails_the_row(doubled, specs, figure, w, reference, other):
     row = next(row for row in specs.values() if row["figure"] == f"mim.{figure}" and row.get("statistic"))

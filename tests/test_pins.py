@@ -16,8 +16,10 @@ WRAPPERS = {"pair_shift.spice", "mirror_extra.spice", "mim_known.spice"}
 # The netlisted benches whose nets carry the names of the cell's pins, held to the
 # pins' order node by node like the decks of the tests.
 NAMED = ["res_string", "res_string_long", "tgate"]
+# The nets_* decks are inputs of the bench net check and place no cell of ours.
 DECKS = [ROOT / "build" / "benches" / f"{name}.spice" for name in NAMED] + sorted(
-    path for path in (ROOT / "tests" / "cases").glob("*.spice") if path.name not in WRAPPERS)
+    path for path in (ROOT / "tests" / "cases").glob("*.spice")
+    if path.name not in WRAPPERS and not path.name.startswith("nets_"))
 SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
 
 # Pins that a deck ties to another net than its own name, by cell.

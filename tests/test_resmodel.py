@@ -1,5 +1,4 @@
 import pytest
-from conftest import res_unit_ohm
 
 from moonlit.models import resmodel
 
@@ -14,11 +13,12 @@ HIGH = "hh"
 # heads. A head corner of 10 % for 12.5 % moves the wide unit by 0.76 %, and a sheet
 # corner of 14 % for 15 % moves the long one by 1.2 %, against the 0.03 % that
 # separates the hand value from ngspice here.
+@pytest.mark.xdist_group("res_units")
 @pytest.mark.parametrize("width, length", [(0.69, 2.9), (5.73, 0.51)])
-def test_band_matches_the_corners(tmp_path, width, length):
-    low = res_unit_ohm(tmp_path / "low", width, length, LOW)
-    nominal = res_unit_ohm(tmp_path / "nominal", width, length, "tt")
-    high = res_unit_ohm(tmp_path / "high", width, length, HIGH)
+def test_band_matches_the_corners(res_units, width, length):
+    low = res_units(width, length, LOW)
+    nominal = res_units(width, length, "tt")
+    high = res_units(width, length, HIGH)
 
     band = resmodel.band(width, length)
     assert band[0] == pytest.approx(low, rel=0.002)

@@ -11,6 +11,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 INSTANCE = "xdut in out vdd 0 vdd 0 tgate_mux"
 
+# The extraction is written to build/extracted, so one worker runs every test that reads it.
+pytestmark = pytest.mark.xdist_group("tgate_extracted")
+
 
 def ron(run, body, vin):
     """On-resistance in ohm at one input voltage, 10 mV across the gate, tt, 27 C, 1.8 V."""

@@ -18,9 +18,12 @@ python=$root/.venv/bin/python
 [ -x "$python" ] || { echo "$0: no $python for the net check of the deck; run make first" >&2; exit 1; }
 
 # xschem keeps start-up files in ~/.xschem, and a HOME inside the build folder
-# keeps a user's own xschemrc and recent files out of the netlist.
-home=$root/build/xschem/home
-mkdir -p "$home/.xschem" "$(dirname "$deck")"
+# keeps a user's own xschemrc and recent files out of the netlist. Each run takes a
+# HOME of its own, because tests netlist benches side by side.
+mkdir -p "$root/build/xschem" "$(dirname "$deck")"
+home=$(mktemp -d "$root/build/xschem/home.XXXXXX") || { echo "$0: cannot make a HOME in build/xschem" >&2; exit 1; }
+trap 'rm -rf "$home"' EXIT
+mkdir -p "$home/.xschem"
 folder=$(cd "$(dirname "$deck")" && pwd)
 name=$(basename "$deck")
 

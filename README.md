@@ -72,7 +72,9 @@ On a fresh machine, from the top of a clone:
 
 `make` builds a virtual environment in .venv from `$PYTHON_EXE` with
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
-and pytest into it with pip.
+and pytest with pytest-xdist into it with pip. `make test` runs pytest in one worker a
+core (`nproc`, or `make test JOBS=N`), each test in folders of its own, and the tests
+that read one costly simulation share an xdist group, so it runs once.
 
 The datasheet, doc/primitives.rst, takes its tables and plots from
 `python doc/datasheet.py`, run on a clean committed tree after a full sign-off run. It
