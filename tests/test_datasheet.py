@@ -4,6 +4,7 @@ import importlib.util
 import shutil
 import statistics
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -255,3 +256,99 @@ def test_uncommitted_change_is_refused(tmp_path):
     (tmp_path / "bench.txt").write_text("two\n")
     with pytest.raises(datasheet.DatasheetError, match="uncommitted changes"):
         datasheet.committed_head(tmp_path)
+
+
+# the hand tables
+
+def line_of(name, bench, figure, extracted, about="", cell="", statistic="", maximum=None):
+    spec_row = datasheet.Row(name=name, bench=bench, figure=figure, minimum=None, maximum=maximum, unit="fF",
+                             statistic=statistic, samples=40 if statistic else 0, about=about, cell=cell)
+    return datasheet.Line(spec_row, extracted, extracted, None, {}, [])
+
+
+@pytest.mark.parametrize("about, sigma, unit, slope", [
+    ("input offset sigma (hand sigma 1.401 mV)", 1.401, "mV", None),
+    ("ratio sigma (hand sigma 4.410 % at gm/Id 22.3 per volt)", 4.41, "%", 22.3),
+    ("ratio of neighbours (hand sigma/mean 0.0455)", 0.0455, "", None),
+])
+def test_hand_sigma_and_gm_over_id_come_from_the_about_text(about, sigma, unit, slope):
+    hand = datasheet.hand_of(line_of("r", "b", "f", 1.0, about).row)
+    assert (hand.sigma, hand.unit, hand.gm_over_id) == (sigma, unit, slope)
+
+
+@pytest.mark.parametrize("about", ["ratio sigma", "ratio sigma (hand sigma mV)", "(hand 21.84 fF)"])
+def test_about_text_without_a_hand_sigma_is_refused(about):
+    with pytest.raises(datasheet.DatasheetError, match="names no hand sigma"):
+        datasheet.hand_of(line_of("r", "b", "f", 1.0, about).row)
+
+
+def test_hand_table_of_the_case(case):
+    lines = list(collect(case).values())
+    [(spec_row, hand, limit, extracted, ratio)] = datasheet.hand_rows(lines, ("pairs",))
+    assert spec_row.name == "npair_w4_l0p5_offset_sigma" and limit == 2.5
+    assert ratio == pytest.approx(statistics.stdev(SAMPLES) / 1.401, rel=1e-12)
+    text = datasheet.hand_table(lines, ("pairs",), "signoff/small.toml", "abc1234", "2001-02-03")
+    assert f"     - {ratio:.2f}" in text.splitlines()
+    with pytest.raises(datasheet.DatasheetError, match="no sigma row of the benches tgate"):
+        datasheet.hand_table(lines, ("tgate",), "signoff/small.toml", "abc1234", "2001-02-03")
+
+
+def test_areas_come_from_the_report_in_the_cells_order():
+    report = {"figures": {"b.area_um2": 12.5, "a.area_um2": 243.0187, "a.other": 1}}
+    assert datasheet.areas(report, ["a", "b"]) == [("a", 243.0187), ("b", 12.5)]
+    assert datasheet.areas(report, ["b", "a"]) == [("b", 12.5), ("a", 243.0187)]
+
+
+@pytest.mark.parametrize("report, message", [
+    ({}, "holds no figures"),
+    ({"figures": {"a.area_um2": 1.0}}, "gives no area of b"),
+    ({"figures": {"a.area_um2": 1.0, "b.area_um2": "12.5"}}, "gives the area of b as '12.5'"),
+    ({"figures": {"a.area_um2": 1.0, "b.area_um2": -3.0}}, "gives the area of b as -3.0"),
+    ({"figures": {"a.area_um2": 1.0, "b.area_um2": True}}, "gives the area of b as True"),
+])
+def test_missing_or_garbled_area_is_refused(report, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.areas(report, ["a", "b"])
+
+
+def test_capacitor_sizes_of_the_built_arrays():
+    sys.path.insert(0, str(ROOT))
+    from moonlit import build
+    sizes = datasheet.capacitor_sizes(build.capacitors())
+    assert sizes["mim_binary_w5_c1_2_4"] == {1: (5.0, 5.0, 1), 2: (5.0, 5.0, 2), 3: (5.0, 5.0, 4)}
+    assert sizes["mim_miller_w15p7_c4_d0"] == {1: (15.7, 15.7, 4)}
+
+
+def test_capacitance_against_a_hand_calculation():
+    # four 15.7 um units: 2.00 fF/um2 over (15.7 + 0.15) um squared, and a 0.4 um strip
+    # 15.55 um long over met3 at 84.03 aF/um2 and 70.52 aF/um of each edge
+    line = line_of("mim_miller_c_ff", "mim", "mim_miller_w15p7_c4_c1_ff", 2021.6, cell="mim_miller_w15p7_c4")
+    [(_, card, strip, total, extracted)] = datasheet.capacitance_rows(
+        [line], {"mim_miller_w15p7_c4": {1: (15.7, 15.7, 4)}})
+    assert card == pytest.approx(4 * 2.00 * 15.85 ** 2, rel=1e-9)
+    assert strip == pytest.approx(4 * 15.55 * (0.4 * 84.03 + 2 * 70.52) * 1e-3, rel=1e-9)
+    assert total == card + strip and extracted == 2021.6
+    with pytest.raises(datasheet.DatasheetError, match="names capacitor 1 of mim_miller_w15p7_c4, which is not built"):
+        datasheet.capacitance_rows([line], {})
+
+
+def test_bottom_plate_share_of_its_own_capacitor():
+    lines = [line_of("c1", "mim", "pair_c1_ff", 500.0, cell="pair"),
+             line_of("c2", "mim", "pair_c2_ff", 400.0, cell="pair"),
+             line_of("b2", "mim", "pair_bot2_ff", 20.0, "(hand 19.81 fF)", "pair"),
+             line_of("b1", "mim", "pair_bot1_ff", 10.0, "(hand 19.57 fF)", "pair"),
+             line_of("m1", "mim", "miller_c1_ff", 2000.0, cell="miller"),
+             line_of("mb", "mim", "miller_bot_ff", 22.0, "(hand 21.84 fF)", "miller")]
+    found = {spec_row.name: (hand, share) for spec_row, hand, _, share in datasheet.bottom_rows(lines)}
+    assert found == {"b2": (19.81, 20 / 400), "b1": (19.57, 10 / 500), "mb": (21.84, 22 / 2000)}
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([line_of("b1", "mim", "pair_bot1_ff", 10.0, "(hand 1 fF)", "pair")], "has no capacitor row of pair"),
+    ([line_of("c1", "mim", "pair_c1_ff", 500.0, cell="pair"),
+      line_of("b1", "mim", "pair_bot1_ff", 10.0, "bottom plate", "pair")], "names no hand value in fF"),
+    ([line_of("c1", "mim", "pair_c1_ff", 500.0, cell="pair")], "no bottom-plate row"),
+])
+def test_bottom_plate_without_its_capacitor_or_hand_is_refused(lines, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.bottom_rows(lines)
