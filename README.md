@@ -11,7 +11,9 @@ p-tap ring, nfet_01v8 and pfet_01v8 with fingers (each in a p-tap ring or an n-w
 ring with a closed n-tap), the transmission gate with its optional control inverter,
 differential pairs and current mirrors of either kind about a common centre, and
 cap_mim_m3_1 arrays of one or more capacitors about a common centre. Its datasheet is
-doc/primitives.rst.
+doc/primitives.rst. The drawing code lives in moonlit/ and moonlit/primitives, the
+layout checks and their GDS reader in moonlit/checks, and the hand models of the
+kit's resistors, capacitors, mismatch and model bins in moonlit/models.
 
 | Call | Cell | Pins, in order |
 |---|---|---|
