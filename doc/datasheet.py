@@ -449,6 +449,8 @@ class Hand:
     sigma: float
     unit: str
     gm_over_id: float | None
+    text: str = ""
+    slope_text: str = ""
 
 
 def hand_of(row):
@@ -457,7 +459,7 @@ def hand_of(row):
     match = HAND_SIGMA.search(row.about)
     if not match:
         raise DatasheetError(f"row {row.name} names no hand sigma in its about text")
-    return Hand(float(match[1]), match[2] or "", float(match[3]) if match[3] else None)
+    return Hand(float(match[1]), match[2] or "", float(match[3]) if match[3] else None, match[1], match[3] or "")
 
 
 def hand_sigma(row):
@@ -509,8 +511,9 @@ def hand_table(lines, benches, config, commit, day):
     body = []
     for row, hand, limit, extracted, ratio in found:
         unit = f" {hand.unit}" if hand.unit else ""
-        slope = [number(hand.gm_over_id) if hand.gm_over_id is not None else DASH] if slopes else []
-        body.append([f"``{row.name}``"] + slope + [f"{number(hand.sigma)}{unit}", f"{limit_text(limit)}{unit}",
+        # the hand figures keep the digits that the row's about text gives them
+        slope = [hand.slope_text or DASH] if slopes else []
+        body.append([f"``{row.name}``"] + slope + [f"{hand.text}{unit}", f"{limit_text(limit)}{unit}",
                                                    f"{number(extracted, row.limits)}{unit}", f"{ratio:.2f}"])
     return list_table(f"Sigma rows against the hand sigma ({found[0][0].samples} samples)", header, body,
                       config, commit, day)
@@ -607,7 +610,7 @@ def bottom_rows(lines):
 
 
 def bottom_table(lines, config, commit, day):
-    body = [[f"``{row.name}``", number(hand), number(extracted, row.limits), limit_text(row.maximum),
+    body = [[f"``{row.name}``", f"{hand:g}", number(extracted, row.limits), limit_text(row.maximum),
              f"{100 * share:.1f} %"] for row, hand, extracted, share in bottom_rows(lines)]
     header = ["Row", "Hand", "Extracted tt", "Limit", "Share of its capacitor"]
     return list_table("Bottom plates to VSS against the hand value (fF)", header, body, config, commit, day)

@@ -274,6 +274,14 @@ def line_of(name, bench, figure, extracted, about="", cell="", statistic="", max
 def test_hand_sigma_and_gm_over_id_come_from_the_about_text(about, sigma, unit, slope):
     hand = datasheet.hand_of(line_of("r", "b", "f", 1.0, about).row)
     assert (hand.sigma, hand.unit, hand.gm_over_id) == (sigma, unit, slope)
+    assert hand.text in about and float(hand.text) == sigma
+
+
+def test_hand_table_keeps_the_digits_of_the_about_text():
+    line = line_of("m", "mirrors", "f", 4.102, "(hand sigma 4.410 % at gm/Id 22.3 per volt)", statistic="sigma",
+                   maximum=5.73)
+    body = datasheet.hand_table([line], ("mirrors",), "c.toml", "abc1234", "2001-02-03").splitlines()
+    assert "     - 22.3" in body and "     - 4.410 %" in body and "     - 0.93" in body
 
 
 @pytest.mark.parametrize("about", ["ratio sigma", "ratio sigma (hand sigma mV)", "(hand 21.84 fF)"])
