@@ -1,0 +1,1 @@
+"""Design code of the programmable reference: the ladder and the paper it follows."""
