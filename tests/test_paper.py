@@ -68,7 +68,8 @@ def edited(tmp_path, old, new):
     ("# Generated", "# Typed", "paper_tables.csv:1: expected the generator's comment line"),
     ("2,3.6,-40,-5,5,2.307,1.294,1.013\n", "", r"table 2 lacks code 101 \(7 rows\)"),
     ("2,3.6,-40,-5,5,", "2,3.6,-40,-5,4,", r"table 2 lacks code 101 \(8 rows\)"),
-    ("3,3,105,-2,2,2.096,0.905,1.190\n", "3,3,105,-2,2,2.096,0.905\n", r"paper_tables.csv:21: expected 8 fields, found 7"),
+    ("3,3,105,-2,2,2.096,0.905,1.190\n", "3,3,105,-2,2,2.096,0.905\n",
+     r"paper_tables.csv:21: expected 8 fields, found 7"),
 ])
 def test_damaged_file_is_refused(tmp_path, old, new, message):
     with pytest.raises(paper.PaperError, match=message):
