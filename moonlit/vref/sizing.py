@@ -299,7 +299,12 @@ def bias_point(counts, corner, temperature_coefficients=True):
     """The beta multiplier at `corner`: the current of its resistor branch and the
     voltages of its nodes. The diode side's current follows from the pfet mirror with
     each side's Vsd, and the resistor branch's nfet sits at vsb = I R."""
-    resistance = counts.bias_units * unit_ohm(corner, temperature_coefficients)
+    return _bias_point(counts.bias_units, corner, temperature_coefficients)
+
+
+@functools.lru_cache(maxsize=None)
+def _bias_point(units, corner, temperature_coefficients):
+    resistance = units * unit_ohm(corner, temperature_coefficients)
     core_n, core_nk, core_p = BIAS["core_n"], BIAS["core_nk"], BIAS["core_p"]
 
     def mismatch(current):
@@ -689,68 +694,81 @@ def phase_figures(counts, side):
     return found
 
 
+def pick(entries, sense):
+    """The worst of (value, where) entries: the least for "min", the greatest for
+    "max" and the greatest magnitude for "magnitude", the first of equal ones."""
+    if not entries:
+        raise ValueError("no figures to pick the worst from")
+    rank = {"min": lambda value: -value, "max": lambda value: value, "magnitude": abs}
+    if sense not in rank:
+        raise ValueError(f"unknown sense {sense!r}")
+    best = entries[0]
+    for entry in entries[1:]:
+        if rank[sense](entry[0]) > rank[sense](best[0]):
+            best = entry
+    return best
+
+
 def figures(counts):
     """Every predicted figure of the margin table: (row, figure, limit, sense, worst
     corner, unit), the worst over the corners that the row is judged at."""
     every = corners()
     locked_corners = locked(every)
+    locked_names = {corner.name for corner in locked_corners}
+    typical = every[0]
     string_units = sum(segments())
     rows = []
 
-    # phase margin
+    # phase margin at codes 0 and 7
     for side in ("p", "n"):
-        found = [entry for entry in phase_figures(counts, side) if entry[0] in {c.name for c in locked_corners}]
-        worst = min(found, key=lambda entry: entry[1])
-        rows.append((f"phase_margin_vref{side}", worst[1], PHASE_LIMIT, "min", f"{worst[0]} code {worst[3]}", "deg"))
+        found = [(margin, f"{name} code {code}") for name, margin, _, code in phase_figures(counts, side)
+                 if name in locked_names]
+        worst = pick(found, "min")
+        rows.append((f"phase_margin_vref{side}", worst[0], PHASE_LIMIT, "min", worst[1], "deg"))
 
-    # settling
+    # settling after 000 to 111 and back, also at the own row's corner
     for side in ("p", "n"):
         taps = TAP_P if side == "p" else TAP_N
-        cc_units = getattr(counts, f"cc_{side}")
-        worst = None
+        cc_units, rz_units = getattr(counts, f"cc_{side}"), getattr(counts, f"rz_{side}")
+        found = []
         for corner in every:
             string = string_units * unit_ohm(corner)
             step = abs(taps[0] - taps[7]) * corner.vdd
+            cc = mim_farad(cc_units, corner)
             for code, rising in ((7, side == "n"), (0, side == "p")):
                 point = point_of(side, counts, corner, taps[code] * corner.vdd)
-                cc = mim_farad(cc_units, corner)
-                crossover, _ = phase_margin(point, cc, getattr(counts, f"rz_{side}") * unit_ohm(corner))
+                crossover, _ = phase_margin(point, cc, rz_units * unit_ohm(corner))
                 # vrefp's second stage sinks a fixed current, so its output falls at
                 # that current; vrefn's stage sources a fixed current, so it rises at it
-                time = settling(point, cc, crossover, step, rising, side == "n",
-                                tap_resistance(taps[code], string))
-                if worst is None or time > worst[0]:
-                    worst = (time, f"{corner.name} to code {code}")
-        rows.append((f"settling_vref{side}", worst[0] * 1e6, SETTLE_LIMIT * 1e6, "max", worst[1], "us"))
+                time = settling(point, cc, crossover, step, rising, side == "n", tap_resistance(taps[code], string))
+                found.append((time * 1e6, f"{corner.name} to code {code}"))
+        worst = pick(found, "max")
+        rows.append((f"settling_vref{side}", worst[0], SETTLE_LIMIT * 1e6, "max", worst[1], "us"))
 
-    # supply current at every locked corner, the largest of codes 0 and 7
-    worst = None
-    for corner in locked_corners:
-        for code in (0, 7):
-            total = supply_current(counts, corner, code, string_units)
-            if worst is None or total > worst[0]:
-                worst = (total, f"{corner.name} code {code}")
-    rows.append(("supply_current", worst[0] * 1e6, SUPPLY_LIMIT * 1e6, "max", worst[1], "uA"))
+    # supply current, at codes 0 and 7
+    found = [(supply_current(counts, corner, code, string_units) * 1e6, f"{corner.name} code {code}")
+             for corner in locked_corners for code in (0, 7)]
+    worst = pick(found, "max")
+    rows.append(("supply_current", worst[0], SUPPLY_LIMIT * 1e6, "max", worst[1], "uA"))
 
-    # gain error at code 7: systematic at every corner, the nominal row at tt, and the
-    # Monte Carlo row at tt with the string's and the buffers' offsets
-    worst = None
-    for corner in locked_corners:
-        error = systematic_gain_db(counts, corner, 7)
-        if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, corner.name)
-    rows.append(("gain_k7 (systematic)", abs(worst[0]), GAIN_LIMIT, "max", worst[1], "dB"))
-    typical = every[0]
-    rows.append(("gain_k7_nominal", abs(systematic_gain_db(counts, typical, 7)), NOMINAL_LIMIT, "max",
-                 typical.name, "dB"))
-    spread = random_gain_db(counts, typical, 7)
-    rows.append(("gain_k7_mc (|mean| + 3 sigma)", abs(systematic_gain_db(counts, typical, 7)) + spread,
-                 GAIN_LIMIT, "max", typical.name, "dB"))
+    # gain error of every code: systematic at every corner, the nominal rows at tt, and
+    # the Monte Carlo rows at tt with the string's and the buffers' offsets
+    found = [(systematic_gain_db(counts, corner, code), f"{corner.name} code {code}")
+             for corner in locked_corners for code in ladder.CODES]
+    worst = pick(found, "magnitude")
+    rows.append(("gain (systematic)", abs(worst[0]), GAIN_LIMIT, "max", worst[1], "dB"))
+    nominal = [(systematic_gain_db(counts, typical, code), code) for code in ladder.CODES]
+    worst = pick(nominal, "magnitude")
+    rows.append(("gain nominal", abs(worst[0]), NOMINAL_LIMIT, "max", f"{typical.name} code {worst[1]}", "dB"))
+    found = [(abs(error) + random_gain_db(counts, typical, code), code) for error, code in nominal]
+    worst = pick(found, "max")
+    rows.append(("gain Monte Carlo (|mean| + 3 sigma)", worst[0], GAIN_LIMIT, "max",
+                 f"{typical.name} code {worst[1]}", "dB"))
 
     # noise at code 7
     for side in ("p", "n"):
         taps = TAP_P if side == "p" else TAP_N
-        worst = None
+        found = []
         for corner in locked_corners:
             point = point_of(side, counts, corner, taps[7] * corner.vdd)
             crossover, _ = phase_margin(point, mim_farad(getattr(counts, f"cc_{side}"), corner),
@@ -759,19 +777,14 @@ def figures(counts):
                 else point["mirror_gm"] / point["gm1"]
             value = noise_vrms(point, crossover, tap_resistance(taps[7], string_units * unit_ohm(corner)),
                                corner, share)
-            if worst is None or value > worst[0]:
-                worst = (value, corner.name)
-        rows.append((f"noise_vref{side} (thermal)", worst[0] * 1e6, NOISE_LIMIT * 1e6, "max", worst[1], "uV"))
+            found.append((value * 1e6, corner.name))
+        worst = pick(found, "max")
+        rows.append((f"noise_vref{side} (thermal)", worst[0], NOISE_LIMIT * 1e6, "max", worst[1], "uV"))
 
-    # power-down current at the hot fast corners
-    worst = None
-    for corner in locked_corners:
-        value = powerdown_current(counts, corner)
-        if worst is None or value > worst[0]:
-            worst = (value, corner.name)
-    rows.append(("powerdown_current", worst[0] * 1e9, POWERDOWN_LIMIT * 1e9, "max", worst[1], "nA"))
+    # power-down current
+    worst = pick([(powerdown_current(counts, corner) * 1e9, corner.name) for corner in locked_corners], "max")
+    rows.append(("powerdown_current", worst[0], POWERDOWN_LIMIT * 1e9, "max", worst[1], "nA"))
 
-    # area
     rows.append(("area", area_um2(counts, string_units), AREA_LIMIT, "max", "estimate", "um2"))
     return rows
 
@@ -942,8 +955,8 @@ def miller_half_margin(counts, side):
 # Margin table and the sizes file
 
 KINDS = {"phase_margin_vrefp": "binding", "phase_margin_vrefn": "binding", "settling_vrefp": "binding",
-         "settling_vrefn": "binding", "supply_current": "binding", "gain_k7 (systematic)": "binding",
-         "gain_k7_nominal": "binding", "gain_k7_mc (|mean| + 3 sigma)": "binding",
+         "settling_vrefn": "binding", "supply_current": "binding", "gain (systematic)": "binding",
+         "gain nominal": "binding", "gain Monte Carlo (|mean| + 3 sigma)": "binding",
          "noise_vrefp (thermal)": "stretch", "noise_vrefn (thermal)": "stretch",
          "powerdown_current": "stretch", "area": "binding"}
 START_INJECTION = 10.0
@@ -966,9 +979,9 @@ def margin_table(counts):
         injection, reset = startup_figures(counts, corner)
         injections.append((injection, corner.name))
         resets.append((reset, corner.name))
-    worst = min(injections)
+    worst = pick(injections, "min")
     rows.append(("start-up injection over bias", worst[0], START_INJECTION, "min", worst[1], "", "own"))
-    worst = min(resets)
+    worst = pick(resets, "min")
     rows.append(("start-up reset over hold", worst[0], START_RESET, "min", worst[1], "", "own"))
     return rows
 
