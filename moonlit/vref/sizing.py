@@ -23,6 +23,7 @@ from moonlit.vref import ladder, mostables
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
+SIZES = ROOT / "sizes" / "vref.toml"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 LOAD = 10e-12
@@ -291,6 +292,33 @@ class Counts:
     stage_n: int
     switch_n: int
     switch_p: int
+
+
+def load_counts(path=SIZES):
+    """The counts of a sizes file, refused where one is missing or not a whole number."""
+    if not Path(path).is_file():
+        raise RuntimeError(f"no sizes file at {path}")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise RuntimeError(f"{path} is not TOML: {error}") from None
+    places = {"bias_units": ("bias", "resistor_units"), "cc_p": ("buffer_p", "cc_units"),
+              "rz_p": ("buffer_p", "rz_units"), "cc_n": ("buffer_n", "cc_units"), "rz_n": ("buffer_n", "rz_units"),
+              "sink_p": ("buffer_p", "sink", "fingers"), "load_n": ("buffer_n", "load", "fingers"),
+              "stage_n": ("buffer_n", "stage", "fingers"), "switch_n": ("ladder", "switch_n", "fingers"),
+              "switch_p": ("ladder", "switch_p", "fingers")}
+    values = {}
+    for name, keys in places.items():
+        value = data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise RuntimeError(f"{path} has no {'.'.join(keys)}")
+            value = value[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise RuntimeError(f"{path}: {'.'.join(keys)} must be a positive whole number, not {value!r}")
+        values[name] = value
+    return Counts(**values)
 
 
 # Bias
