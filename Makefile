@@ -7,7 +7,7 @@ CONFIGS := signoff/primitives.toml
 JOBS ?= $(shell nproc)
 BENCHES := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
 
-.PHONY: all install build benches symbols test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
+.PHONY: all install build benches symbols sizes test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
 
 all: build
 
@@ -35,6 +35,11 @@ build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xs
 # runs it, because the symbols are committed and the tests hold them to a fresh run.
 symbols: install
 	$(PYTHON) xschem/symbols.py
+
+# The design code's sizes, written into build/ for a look against the committed
+# sizes/vref.toml, which only a person copies over. The build never runs it.
+sizes: install
+	$(PYTHON) -m moonlit.vref.sizing --out build/sizes/vref.toml
 
 # pytest's exit 5 means that no test ran, which is a failure here. Tests run in one
 # worker a core, each in folders of its own; tests that read one costly simulation

@@ -756,21 +756,8 @@ def figures(counts):
 
     # settling after 000 to 111 and back, also at the own row's corner
     for side in ("p", "n"):
-        taps = TAP_P if side == "p" else TAP_N
-        cc_units, rz_units = getattr(counts, f"cc_{side}"), getattr(counts, f"rz_{side}")
-        found = []
-        for corner in every:
-            string = string_units * unit_ohm(corner)
-            step = abs(taps[0] - taps[7]) * corner.vdd
-            cc = mim_farad(cc_units, corner)
-            for code, rising in ((7, side == "n"), (0, side == "p")):
-                point = point_of(side, counts, corner, taps[code] * corner.vdd)
-                crossover, _ = phase_margin(point, cc, rz_units * unit_ohm(corner))
-                # vrefp's second stage sinks a fixed current, so its output falls at
-                # that current; vrefn's stage sources a fixed current, so it rises at it
-                time = settling(point, cc, crossover, step, rising, side == "n", tap_resistance(taps[code], string))
-                found.append((time * 1e6, f"{corner.name} to code {code}"))
-        worst = pick(found, "max")
+        found = [settling_time(counts, side, corner) for corner in every]
+        worst = pick([(time * 1e6, where) for time, where in found], "max")
         rows.append((f"settling_vref{side}", worst[0], SETTLE_LIMIT * 1e6, "max", worst[1], "us"))
 
     # supply current, at codes 0 and 7
@@ -815,6 +802,25 @@ def figures(counts):
 
     rows.append(("area", area_um2(counts, string_units), AREA_LIMIT, "max", "estimate", "um2"))
     return rows
+
+
+def settling_time(counts, side, corner):
+    """The longer settling of a buffer after 000 to 111 and after 111 to 000 at
+    `corner`, as (seconds, where)."""
+    taps = TAP_P if side == "p" else TAP_N
+    string = sum(segments()) * unit_ohm(corner)
+    step = abs(taps[0] - taps[7]) * corner.vdd
+    cc = mim_farad(getattr(counts, f"cc_{side}"), corner)
+    rz = getattr(counts, f"rz_{side}") * unit_ohm(corner)
+    found = []
+    for code, rising in ((7, side == "n"), (0, side == "p")):
+        point = point_of(side, counts, corner, taps[code] * corner.vdd)
+        crossover, _ = phase_margin(point, cc, rz)
+        # vrefp's second stage sinks a fixed current, so its output falls at that
+        # current; vrefn's stage sources a fixed current, so it rises at it
+        time = settling(point, cc, crossover, step, rising, side == "n", tap_resistance(taps[code], string))
+        found.append((time, f"{corner.name} to code {code}"))
+    return pick(found, "max")
 
 
 def supply_current(counts, corner, code, string_units):
