@@ -36,8 +36,9 @@ build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xs
 symbols: install
 	$(PYTHON) xschem/symbols.py
 
-# The design code's sizes, written into build/ for a look against the committed
-# sizes/vref.toml, which only a person copies over. The build never runs it.
+# The design code's sizes, written into build/ beside the committed sizes/vref.toml,
+# which the schematics and layouts read. The build never runs it, so a planted patch
+# of the committed file stays in force.
 sizes: install
 	$(PYTHON) -m moonlit.vref.sizing --out build/sizes/vref.toml
 

@@ -12,7 +12,7 @@ are its building blocks.
 The plan's design review, made before any design work, records seven faults
 (findings R1 to R7), and the plan now carries a fix for each. The table gives the case that fails without the fix, the fix and the
 test or run that catches the fault if it returns. Step numbers are those of
-the plan's order of work. Steps 1 to 4 are built, so the tests of later steps
+the plan's order of work. Steps 1 to 5 and 6a are built, so the tests of later steps
 are marked with the step that builds them.
 
 .. list-table:: Findings of the plan's review
@@ -53,10 +53,12 @@ are marked with the step that builds them.
        twice that limit, and it prints this catch margin. The fault names
        spec:gain_k7_nominal, or the code the search reports as most moved.
      - The nominal rows are in the locked limits. The gain testbench that prints
-       them is not built yet (step 6 on the schematic, step 9 extracted). The
-       ladder test that the chosen counts move some code by at least 0.12 dB
-       under the fault is not built yet (step 6). The segment_short
-       ``[[fault]]`` entry is not built yet (step 9).
+       them is not built yet (step 6b on the schematic, step 9 extracted).
+       moonlit/vref/ladder.py keeps only strings whose catch margin is at least
+       0.12 dB, and the chosen N = 464 moves code 7 by -0.131 dB with the
+       middle segment two units short. tests/test_ladder.py checks that move
+       against a hand calculation and refuses a string just below 0.12 dB. The
+       segment_short ``[[fault]]`` entry is not built yet (step 9).
    * - R3. No headroom for the buffer input pairs at cold, low supply
      - At code 0 and 1.62 V the vrefp input sits at 1.215 V. At -40 C a
        diode-connected pfet load needs up to 1.08 V of Vsg while the input
@@ -74,10 +76,13 @@ are marked with the step that builds them.
        1.62 V, at codes 0 and 7, with threshold voltages from the kit models.
      - The pfet pair primitive has its n-well ring as a port of its own
        (well), and the pairs testbench runs ppair_w4_l0p5 with its well on
-       s at the three locked corners (step 4). A sizing test of the headroom
-       check, in which a case just past 4 UT must fail, not built yet (step 6). The gain and settle testbenches at
-       ss_n40C_1v62_rchigh, sf_n40C_1v62_rchigh and fs_n40C_1v62_rchigh, not
-       built yet (steps 6 and 9). The crossing run, not built yet (step 10).
+       s at the three locked corners (step 4). moonlit/vref/sizing.py refuses
+       sizes with any device below 4 UT, or below Vov above weak inversion, at
+       codes 0 and 7 at every corner, and tests/test_sizing.py refuses a device
+       1 mV below 4 UT and takes one 1 mV above (step 6a). The gain and settle
+       testbenches at ss_n40C_1v62_rchigh, sf_n40C_1v62_rchigh and
+       fs_n40C_1v62_rchigh, not built yet (steps 6b and 9). The crossing run,
+       not built yet (step 10).
    * - R4. Ring check misses a removed inner ring and rejects shared rings
      - A rule of exactly one hole per merged ring shape rejects good layouts
        (two rings sharing a side, a tap strip joined to a ring). It also
@@ -108,9 +113,10 @@ are marked with the step that builds them.
        first stage runs at 60 nA per side with Cc about 2 pF and the second
        stage at 1.0 uA, for a pole ratio of about 2.2. The margin is checked
        at the capacitor-low corners and includes the first-stage doublet.
-     - A sizing test that compares the predicted gm of one device with an
-       ngspice .op of the same device, close enough to catch a factor of two,
-       not built yet (step 6). The loop testbench at every locked corner, not
+     - tests/test_mostables.py compares the gm and current that the sizing
+       code predicts for the input device of each buffer at tt and code 7
+       with an ngspice .op of the same device, within 10 % (step 6a). The
+       loop testbench at every locked corner, not
        built yet (steps 8 and 9). The 2 pF Miller capacitor cell
        mim_miller_w15p7_c4 is signed off with its extracted value at the
        capacitor-low corner as a row (mim_miller_c_ff, 1779 fF in the run at
@@ -128,8 +134,9 @@ are marked with the step that builds them.
        constant as vrefp (about 1.8 pF for vrefn). The settling budget is
        worked for each buffer at the slow corner.
      - The settle testbench at ss_n40C_1v62_rchigh for both outputs, not built
-       yet (step 9). A sizing test that the predicted settling time at that
-       corner is below the limit, not built yet (step 6).
+       yet (steps 6b and 9). tests/test_sizing.py holds the predicted settling
+       of both buffers at ss_n40C_1v62_rchigh and fs_n40C_1v62_rchigh below
+       20 us (16.3 to 16.5 us for the committed sizes, step 6a).
    * - R7. CI would run the crossing configuration
      - If ``make test`` ran ``signoff run`` on every configuration in
        signoff/, it would also run signoff/vref_crossings.toml. That file has
@@ -211,8 +218,11 @@ exist.
      - high
      - A startup testbench ramps VDD from discharged nodes, then asserts and
        releases pd, with own rows startup_ramp and startup_pd of 50 us each.
-     - The startup testbench on the schematic (step 6) and on the extracted
-       vref at every locked corner (step 9), not built yet.
+     - The startup testbench on the schematic (step 6b) and on the extracted
+       vref at every locked corner (step 9), not built yet. The sizing code
+       holds the start-up latch's injection above ten times the bias current
+       and its reset current above twice its hold current at every corner,
+       which no testbench can replace for the ramp (step 6a).
    * - L2. The loop testbench with a fixed ibias reads the phase margin high
      - At ff, 105 C and res low the bias is 1.8 times its typical value. gm1
        follows it fully and gm2 of the moderately inverted second stage does
@@ -222,7 +232,11 @@ exist.
      - vref_bias is a signed-off cell and drives ibias of the buffer cells in
        the loop, settle and startup testbenches.
      - The loop testbench on the extracted buffer cells with the extracted
-       bias cell (step 8), not built yet.
+       bias cell (step 8), not built yet. The sizing code solves the bias at
+       every corner with the resistor's model-card temperature coefficients
+       (1.79 times typical at ff, 105 C, res low), and tests/test_bias.py holds
+       its current without them against a second simulation of the bias core
+       alone at that corner and at tt (step 6a).
    * - L3. LVS cannot see a missing dummy
      - The outer end dummy of res_string_8_l5p8 deleted from its GDS still
        gives "12 devices and 10 ports match" in LVS, and the ring check
@@ -257,8 +271,11 @@ exist.
      - high
      - The design code writes build/sizes/vref.toml, a test compares it with
        the committed file, and ``make`` only reads the committed one.
-     - Both sizes-file faults caught on the schematic (step 6b) and on the
-       layout (step 9), not built yet.
+     - ``make sizes`` writes build/sizes/vref.toml, no rule of the build
+       writes sizes/vref.toml, and tests/test_sizing.py holds the committed
+       file equal to a fresh run of the design code and checks the Makefile
+       (step 6a). Both sizes-file faults caught on the schematic (step 6b) and
+       on the layout (step 9), not built yet.
    * - L6. Drawn schematics would not follow the sizes file
      - With Cc typed into the buffer schematic, miller_half.patch leaves the
        netlisted vref_buffer_p at about 2.0 pF and the phase margin at about
@@ -320,8 +337,11 @@ exist.
      - The ladder's Monte Carlo row is 1.3 times the sizing code's hand
        3 sigma, and the sizing code holds the hand value within 0.08 dB. The
        gain budget reads 0.133 dB for the offsets and 0.215 dB in total.
-     - The ladder testbench (step 7a) and the sizing code's budget check
-       (step 6a), not built yet.
+     - The ladder testbench (step 7a), not built yet. moonlit/vref/ladder.py
+       refuses counts whose hand 3 sigma passes 0.08 dB (0.072 dB at code 7
+       for N = 464, with the unit's heads), and the sizing code's prediction
+       of the gain Monte Carlo rows adds both buffers' offsets (1.80 and
+       1.78 mV sigma) to it, 0.212 dB with the systematic error (step 6a).
    * - L13. Nothing checks the point-symmetric ladder placement
      - A linear gradient cancels in every D(k)/N only when the placement is
        point-symmetric, but no simulation sees positions. A placement with an

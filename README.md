@@ -110,6 +110,23 @@ after a change of pins and commit the symbols with it. `make` never rewrites the
 pytest fails while a committed symbol differs from a fresh run. group.sym, the note
 placed on the benches, is not generated.
 
+## Sizes of the reference
+
+Every size of the reference comes from the design code in moonlit/vref, and its design
+notes are doc/vref_design.rst. The result is the committed file sizes/vref.toml, which
+the schematics and layout generators of the reference read.
+
+| Command | What it does |
+|---|---|
+| `python -m moonlit.vref.ladder` | recomputes the paper's ladder and prints the chosen string, its quantisation error, catch margin and hand mismatch |
+| `python -m moonlit.vref.sizing` (`make sizes`) | sizes the bias, both buffers and the string's switches, prints the margin table and writes build/sizes/vref.toml, or refuses where a prediction misses |
+| `python -m moonlit.vref.mostables` | sweeps the design's nfet_01v8 and pfet_01v8 types with ngspice into moonlit/vref/data, the tables that the sizing reads |
+| `python -m moonlit.vref.paper SOURCE` | cuts Tables 1 to 3 out of the paper's text into moonlit/vref/data/paper_tables.csv |
+| `python doc/vref_tables.py` | writes the tables of doc/vref_design.rst from a clean checkout |
+
+The build never writes sizes/vref.toml, and pytest fails while it differs from a fresh
+run of the design code, so a change of the design is committed with its sizes.
+
 ## Tools
 
 | Tool | Use |
