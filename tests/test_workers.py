@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COSTLY = [("test_matched_hand", "samples"), ("test_matched_hand", "slopes"), ("test_matched_hand", "doubled"),
           ("test_mim", "corners"), ("test_mim", "samples"), ("test_mim", "doubled"),
           ("test_bins", "ngspice_runs"), ("test_tgate_ron", "extracted"), (None, "res_units"),
-          ("test_sizing", "designed"), ("test_sizing", "margins")]
+          ("test_sizing", "designed"), ("test_sizing", "margins"),
+          ("test_mostables", "fresh_sweep"), ("test_mostables", "inputs")]
 
 
 def groups(function, module):
