@@ -78,6 +78,8 @@ BAD = {
     "type missing": ("nfet_01v8.csv", lambda lines: [line for line in lines if not line.startswith("nbias,")],
                      "hold no device type nbias"),
     "repeated vgs": ("pfet_01v8.csv", lambda lines: lines + [lines[20]], "repeated or too few points"),
+    "point missing": ("nfet_01v8.csv", lambda lines: [line for line in lines if not line.startswith("nmirror,ff,105,")],
+                      "no sweep of nmirror at ff, 105 C, vsb 0 V"),
 }
 
 
@@ -105,6 +107,13 @@ def test_sweep_line_with_wrong_columns_is_refused(change):
     line = " ".join(["0.5"] * (columns + change))
     with pytest.raises(RuntimeError, match=f"sweep line 2 at tt 27 C has {columns + change} columns, not {columns}"):
         mostables.rows("\n" + line + "\n", "tt", 27)
+
+
+def test_sweep_line_with_a_garbled_number_is_refused():
+    columns = 2 * len(mostables.biases()) * len(mostables.QUANTITIES)
+    line = " ".join(["0.5"] * (columns - 1) + ["0.5e-x"])
+    with pytest.raises(RuntimeError, match="sweep line 1 at ss -40 C has a field that is not a number"):
+        mostables.rows(line + "\n", "ss", -40)
 
 
 # lookups past the table's ends

@@ -122,7 +122,10 @@ def rows(text, process, temp):
             continue
         if len(words) != columns:
             raise RuntimeError(f"sweep line {number + 1} at {process} {temp} C has {len(words)} columns, not {columns}")
-        values = [float(word) for word in words]
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RuntimeError(f"sweep line {number + 1} at {process} {temp} C has a field that is not a number") from None
         vgs = round(values[0], 4)
         figures = values[1::2]
         for index, (name, vsb, vds, least, greatest) in enumerate(every):
@@ -158,6 +161,11 @@ class Table:
         for name in TYPES:
             if not any(key[0] == name for key in self.curves):
                 raise RuntimeError(f"the tables in {folder} hold no device type {name}")
+        for name, vsb, vds, _, _ in biases():
+            for process, temp in POINTS:
+                if (name, process, temp, vsb, vds) not in self.curves:
+                    raise RuntimeError(f"the tables in {folder} hold no sweep of {name} at {process}, {temp} C, "
+                                       f"vsb {vsb:g} V, vds {vds:g} V")
 
     def _read(self, path, kind):
         if not path.is_file():
