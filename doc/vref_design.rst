@@ -137,6 +137,8 @@ tt, which puts the zero of Cc in the left half plane at gm2/Cc. That gives 11 un
 the capacitor, but it relies on the 10 pF load, which a column line only approximates,
 and it takes about a hundred resistor units.
 
+.. include:: rows/vref_loops.rst
+
 The loop gain of each buffer is built from its dominant Miller pole, the output pole
 gm2 Cc/(C1 CL + Cc (C1 + CL)), the pole of Rz on the first stage's output, the pole of
 each folding node, the mirror's pole-zero doublet and the zero of Cc and Rz. The phase

@@ -5,6 +5,7 @@ commit it was made at, and tests/test_vref_tables.py holds the rest of each file
 fresh run.
 """
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -73,8 +74,27 @@ def devices(commit):
                       body, "python -m moonlit.vref.sizing", commit)
 
 
+def loops(commit):
+    counts = sizing.load_counts()
+    typical = sizing.corners()[0]
+    header = ["Buffer", "gm1 (uS)", "gm2 (uS)", "Cc (pF)", "Rz (kohm)", "DC gain (dB)", "Crossover (kHz)",
+              "Pole ratio", "Doublet (MHz)", "Phase margin (deg)"]
+    body = []
+    for side, taps in (("p", sizing.TAP_P), ("n", sizing.TAP_N)):
+        point = sizing.point_of(side, counts, typical, taps[7] * typical.vdd)
+        cc = sizing.mim_farad(getattr(counts, f"cc_{side}"), typical)
+        rz = getattr(counts, f"rz_{side}") * sizing.unit_ohm(typical)
+        crossover, margin = sizing.phase_margin(point, cc, rz)
+        ratio = point["gm2"] / point["gm1"] * cc / sizing.LOAD
+        body.append([f"vref{side}", f"{point['gm1'] * 1e6:.2f}", f"{point['gm2'] * 1e6:.2f}", f"{cc * 1e12:.2f}",
+                     f"{rz / 1e3:.0f}", f"{20 * math.log10(point['gain']):.1f}", f"{crossover / 1e3:.0f}",
+                     f"{ratio:.2f}", f"{point['doublet'] / (2 * math.pi * 1e6):.2f}", f"{margin:.1f}"])
+    return list_table("Loops of the buffers at tt, 27 C, 1.8 V, code 7, into 10 pF", header, body,
+                      "python -m moonlit.vref.sizing", commit)
+
+
 TABLES = {"vref_published.rst": published, "vref_string.rst": string, "vref_margins.rst": margins,
-          "vref_devices.rst": devices}
+          "vref_devices.rst": devices, "vref_loops.rst": loops}
 
 
 def commit_of(root):

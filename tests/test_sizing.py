@@ -271,3 +271,18 @@ def test_sizes_text_reads_back_and_refuses_what_toml_cannot_hold():
     for bad in (True, "text", None):
         with pytest.raises(TypeError):
             sizing.toml_text({"bias": {"bad": bad}}, "header")
+
+
+def test_offset_sigma_of_the_vrefn_buffer_by_hand():
+    typical = sizing.corners()[0]
+    counts = sizing.load_counts()
+    vin = sizing.TAP_N[7] * typical.vdd
+    point = sizing.point_of("n", counts, typical, vin)
+    # pfet pair of twelve 5/0.5 um fingers a side, nfet mirror of four 2/4 um fingers a side
+    pair = 5.856e-3 / math.sqrt(5 * 0.5) / math.sqrt(12)
+    mirror = 3.356e-3 / math.sqrt(2 * 4) * (0.008 * 8 / 4 + 0.992) * (0.035 * 7 / 2 + 0.965) \
+        * (0.001 * 56 / 8 + 0.999) / math.sqrt(4)
+    ratio = point["points"]["mirror_n"]["gm"] / point["gm1"]
+    hand = math.sqrt(2 * pair ** 2 + 2 * (ratio * mirror) ** 2)
+    assert sizing.offset_sigma("n", counts, typical, vin) == pytest.approx(hand, rel=1e-6)
+    assert 1.0e-3 < hand < 2.5e-3
