@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 from conftest import instances
+from test_bias import PORTS as BIAS_CORE_PORTS
 
 from moonlit import build
 from moonlit.primitives import resistor_array
@@ -28,13 +29,16 @@ TIED = {
     "res_string_8_l5p8": {"t0": "0", "VSS": "0"},
     "tgate_mux": {"VSS": "0"},
     "res_hand": {"t0": "0", "VSS": "0"},
+    "bias_core": {"vss": "0"},
 }
 
 
 @pytest.fixture(scope="module")
 def pins():
-    # the hand check's deck places a 4-unit string that its test builds
-    return {"res_hand": resistor_array.pins(4, "string"), **{cell.name: cell.pins for cell in build.cells()}}
+    # the hand check's deck places a 4-unit string that its test builds, and the bias
+    # core's deck the subcircuit that its test writes
+    return {"res_hand": resistor_array.pins(4, "string"), "bias_core": BIAS_CORE_PORTS,
+            **{cell.name: cell.pins for cell in build.cells()}}
 
 
 def expected_nodes(cell, pins):

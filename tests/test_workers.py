@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # (module, fixture) of every simulation that takes seconds; None for a fixture of conftest
 COSTLY = [("test_matched_hand", "samples"), ("test_matched_hand", "slopes"), ("test_matched_hand", "doubled"),
           ("test_mim", "corners"), ("test_mim", "samples"), ("test_mim", "doubled"),
-          ("test_bins", "ngspice_runs"), ("test_tgate_ron", "extracted"), (None, "res_units")]
+          ("test_bins", "ngspice_runs"), ("test_tgate_ron", "extracted"), (None, "res_units"),
+          ("test_bias", "simulated")]
 
 
 def groups(function, module):
