@@ -14,7 +14,7 @@ COSTLY = [("test_matched_hand", "samples"), ("test_matched_hand", "slopes"), ("t
           ("test_mim", "corners"), ("test_mim", "samples"), ("test_mim", "doubled"),
           ("test_bins", "ngspice_runs"), ("test_tgate_ron", "extracted"), (None, "res_units"),
           ("test_sizing", "designed"), ("test_sizing", "margins"),
-          ("test_mostables", "fresh_sweep"), ("test_mostables", "inputs")]
+          ("test_mostables", "fresh_sweep"), ("test_mostables", "inputs"), ("test_bias", "simulated")]
 
 
 def groups(function, module):
