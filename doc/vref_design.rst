@@ -84,7 +84,7 @@ the body of res_xhigh_po is an equation in the kit. The sizing therefore applies
 card's tc1 and tc2 to every resistor unit (about +16 % at -40 C and -18 % at 105 C). With
 them the bias is 1.79 times its typical value at ff, 105 C, 1.98 V, res low, and 0.57 times
 at ss, -40 C, 1.62 V, res high, as the plan expects. Without them, as the schematic
-simulates, the first ratio is only 1.48, so signoff's hot figures are optimistic for
+simulates, the first ratio is only 1.49, so signoff's hot figures are optimistic for
 current and phase margin (finding L2).
 
 Start-up uses a latch, so that it draws no current once the loop is up:

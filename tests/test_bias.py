@@ -360,7 +360,8 @@ def test_comparison_fails_a_factor_of_two_and_a_dropped_body_effect(simulated, n
 # Model card of res_xhigh_po at tnom 25 C, with the unit 0.69 um by 2.9 um. The body's tc1
 # follows its sheet, so at 2000 ohm/sq and -40 C (dT = -65 K) the body gains
 # 1 + 2.47e-3 * 65 + 2.7e-6 * 65^2 = 1.1720 on 8961.5 ohm, each head
-# 1 + 4.3e-4 * 65 - 1.3e-5 * 65^2 = 0.9730 on 92.07 ohm, and the unit 1.1680.
+# 1 + 4.3e-4 * 65 - 1.3e-5 * 65^2 = 0.9730 on 92.07 ohm, and the unit 1.1680. Without the
+# body's coefficients, as ngspice simulates it, the heads still move.
 SHEETS = {"low": 1700.0, "nom": 2000.0, "high": 2300.0}
 HEAD_SCALES = {"low": 0.875, "nom": 1.0, "high": 1.125}
 HAND_TOLERANCE = 1e-6
@@ -377,7 +378,8 @@ def hand_ratio(temp, res, sign=1.0):
     head = HEAD_SCALES[res] * 188.2 / (0.69 - 0.056 + 1.41)
     body_factor = 1 + sign * ((-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2)
     head_factor = 1 + sign * (-4.3e-4 * delta - 1.3e-5 * delta ** 2)
-    return (body * body_factor + 2 * head * head_factor) / (body + 2 * head)
+    # ngspice moves the heads too, so the unit without the body's coefficients keeps them
+    return (body * body_factor + 2 * head * head_factor) / (body + 2 * head * head_factor)
 
 
 def agrees_with_hand(ratio, temp, res):

@@ -200,15 +200,17 @@ def off_current(device, corner, vds):
 # Resistors and capacitors
 
 def unit_ohm(corner, temperature_coefficients=True):
-    """One resistor unit at the corner. With the model card's coefficients unless
-    asked not to, as ngspice simulates it."""
+    """One resistor unit at the corner, with the model card's temperature coefficients.
+    Without `temperature_coefficients` the body keeps its 25 C value and only the
+    heads move, as ngspice simulates the unit: it drops the coefficients of the body,
+    whose resistance is an equation of its voltage, and applies those of the heads."""
     body = resmodel.body(UNIT_WIDTH, UNIT_LENGTH, corner.res)
     head = resmodel.head(UNIT_WIDTH, corner.res)
+    delta = corner.temp - TNOM
     if temperature_coefficients:
         sheet = resmodel.SHEET + resmodel.CORNERS[corner.res] * resmodel.SHEET_CORNER
-        delta = corner.temp - TNOM
         body *= 1 + (BODY_TC1_BASE + BODY_TC1_SHEET * sheet) * delta + BODY_TC2 * delta ** 2
-        head *= 1 + HEAD_TC1 * delta + HEAD_TC2 * delta ** 2
+    head *= 1 + HEAD_TC1 * delta + HEAD_TC2 * delta ** 2
     return body + 2 * head
 
 
