@@ -4,7 +4,8 @@ resistor's temperature coefficients in the bias.
 The core alone (both nfets, both pfets and the resistor string, one instance a finger
 and a unit) is simulated by ngspice at tt and at ff, 105 C, res low. The prediction
 that it is held to leaves out the resistor's tc1 and tc2, because ngspice drops them
-on the body of res_xhigh_po. The coefficients themselves are checked by hand from the model card.
+on the body of res_xhigh_po. The coefficients themselves are held to a hand calculation
+from the model card.
 """
 
 import math

@@ -7,21 +7,15 @@ is refused exactly where ngspice would refuse it.
 """
 
 import functools
-import os
 import re
-from pathlib import Path
+
+from moonlit.models import kit
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 
 def model_file():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set; it must hold sky130A")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no PDK model file at {path}")
-    return path
+    return kit.combined("continuous", "models_fet.spice")
 
 
 @functools.lru_cache(maxsize=None)

@@ -11,7 +11,6 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -20,6 +19,8 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from moonlit.models import kit
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 FOLDER = Path(__file__).parent / "data"
@@ -56,13 +57,7 @@ HEADER = ["type", "process", "temp", "vsb", "vds", "vgs"] + list(QUANTITIES)
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set; it must hold sky130A")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no model library at {path}")
-    return path
+    return kit.combined("sky130.lib.spice")
 
 
 def biases():

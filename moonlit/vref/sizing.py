@@ -218,7 +218,7 @@ def mim_farad(units, corner):
     return units * capmodel.unit_ff(MIM_SIDE, MIM_SIDE, corner.cap) * 1e-15
 
 
-# The design: device types and finger counts chosen by hand, and the counts that the
+# The design: its fixed device types and finger counts, and the counts that the
 # sizing computes (resistor units, Miller and Rz units, second-stage fingers, switches)
 
 BIAS = {
