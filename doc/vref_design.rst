@@ -172,11 +172,21 @@ bias at its worst corners. The predictions do not beat it:
   The cascode gates of the vrefp buffer cost three bias branches, and the bias is applied
   its model card's temperature coefficients, which the study also did.
 
+The noise stretch rows are missed in the prediction at vrefp: 113 uVrms at ss, 105 C,
+1.62 V (100 uVrms at tt), against 100 uVrms, and 93 uVrms at vrefn. The tap and the
+multiplexer give about 42 uVrms, as the plan expects. The plan left out the buffers'
+loads, and each of them, in weak inversion like its pair, adds about as much as the pair:
+58 uVrms from the vrefp buffer's nfet mirror, 38 uVrms from its folding sources and
+59 uVrms from its pair, at tt. The noise is mostly thermal at these currents, so more
+fingers at the same current do not lower it (eight-finger pairs and mirrors gave
+108 uVrms). Loads in strong inversion would, but the folding sources have only 0.15 V of
+Vds, and more current would take the supply row's margin. The noise rows are stretch
+rows, so the sizes are written, and the noise testbench of step 6b will judge them.
+
 What the prediction leaves out:
 
-- Noise counts thermal sources only (the tap, the multiplexer and the buffers' first
-  stages). Flicker noise of the pairs and mirrors is not modelled, so the 81 and 75 uVrms
-  are lower bounds, and the stretch rows are judged by the noise testbench.
+- The noise prediction takes each device's gate-referred noise from 1 Hz to 100 kHz
+  unshaped by the loop, which crosses over near 110 kHz, so it errs high for the white part.
 - The decoder leaks its budget of 0.05 uA in the supply figure, and 20 off gates of
   0.5/1 um devices in the power-down figure, until step 7b draws it.
 - The area is a coarse sum of device, resistor and capacitor areas with rings, times 1.5.
@@ -194,3 +204,8 @@ pfet_01v8.csv (a type is a finger width and length). The sizing reads only those
 It interpolates the log of the current and the ratios gm/Id and gds/Id in vgs, and the
 figures in back bias between the swept values, and it moves the current by gds/Id from
 the swept 0.6 V of Vds. A size outside the tables is refused.
+
+``python -m moonlit.vref.mosnoise`` biases each pair and load type at five currents a
+finger (2 to 50 nA), with the gate voltage of the MOS tables, and writes the gate-referred
+noise power from 1 Hz to 100 kHz that ngspice's .noise gives, thermal and flicker, into
+moonlit/vref/data/noise_01v8.csv. The sizing interpolates it in the log of the current.

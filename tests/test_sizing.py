@@ -208,14 +208,22 @@ def test_tap_resistance_of_code_0_by_hand():
 
 
 def test_noise_of_the_tap_alone_against_the_hand_value():
-    point = synthetic(gm1=1.0)
-    point["points"] = {"input": {"id": 1.0}}
     typical = sizing.corners()[0]
-    crossover = 1e9
-    value = sizing.noise_vrms(point, crossover, 1e6, typical, 0.0)
+    value = sizing.noise_vrms([], 1e9, 1e6, typical)
     k_t = sizing.BOLTZMANN * 300.15
     hand = math.sqrt(4 * k_t * (1e6 + sizing.MUX_RON) * (100e3 - 1))
     assert value == pytest.approx(hand, rel=1e-3)
+
+
+def test_noise_of_one_pair_against_the_hand_value():
+    # a pair of six fingers a side at 60 nA, referred with a gm ratio of 1.5, adds
+    # 2 x 1.5^2 x P(10 nA)/6 to the tap's power
+    typical = sizing.corners()[0]
+    finger = sizing.noise_table().power("nmirror", "tt", 27, 10e-9)
+    tap = sizing.noise_vrms([], 1e9, 1e6, typical) ** 2
+    value = sizing.noise_vrms([("nmirror", 6, 60e-9, 1.5)], 1e9, 1e6, typical)
+    assert value == pytest.approx(math.sqrt(tap + 2 * 1.5 ** 2 * finger / 6), rel=1e-9)
+    assert finger == pytest.approx(1.0335e-08, rel=1e-3)
 
 
 def test_the_typical_bias_is_near_its_target():

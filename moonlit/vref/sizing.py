@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from moonlit.models import capmodel, matching, resmodel
-from moonlit.vref import ladder, mostables
+from moonlit.vref import ladder, mosnoise, mostables
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
@@ -604,17 +604,35 @@ def tap_resistance(fraction, string_ohm):
     return fraction * (1 - fraction) * string_ohm
 
 
-def noise_vrms(point, crossover, tap_ohm, corner, mirror_share):
-    """Output noise from 1 Hz to 100 kHz of thermal sources: the tap and the
-    multiplexer, and the buffer's input stage (pair, and loads by their gm over gm1),
-    each as white noise shaped by the closed loop's bandwidth."""
+@functools.lru_cache(maxsize=1)
+def noise_table():
+    return mosnoise.NoiseTable()
+
+
+# The devices of each buffer whose noise reaches its input: the pair, and the loads
+# referred by their gm over gm1. Cascodes add next to nothing.
+NOISY = {"p": ("input", "source", "mirror_n"), "n": ("input", "mirror_n")}
+
+
+def noise_parts(side, point):
+    """(type, fingers, current a device, gm over gm1) of each noisy device pair."""
+    design = BUFFER_P if side == "p" else BUFFER_N
+    return [(design[name].type, design[name].fingers, point["points"][name]["id"],
+             point["points"][name]["gm"] / point["gm1"]) for name in NOISY[side]]
+
+
+def noise_vrms(parts, crossover, tap_ohm, corner):
+    """Output noise from 1 Hz to 100 kHz: the gate-referred noise of each device pair
+    (thermal and flicker, from the noise table), and the thermal noise of the tap and
+    the multiplexer shaped by the closed loop's bandwidth."""
+    power = 0.0
+    for device_type, fingers, current, ratio in parts:
+        finger = noise_table().power(device_type, corner.process, corner.temp, current / fingers)
+        power += 2 * ratio ** 2 * finger / fingers
     k_t = BOLTZMANN * (corner.temp + 273.15)
-    slope = point["gm1"] / point["points"]["input"]["id"] * corner.thermal
-    gamma = 1 / (2 * slope)
-    stage = 2 * 4 * k_t * gamma / point["gm1"] * (1 + mirror_share)
-    density = 4 * k_t * (tap_ohm + MUX_RON) + stage
     bandwidth = crossover * math.atan(100e3 / crossover) - crossover * math.atan(1 / crossover)
-    return math.sqrt(density * bandwidth)
+    power += 4 * k_t * (tap_ohm + MUX_RON) * bandwidth
+    return math.sqrt(power)
 
 
 # Choices
@@ -790,13 +808,11 @@ def figures(counts):
             point = point_of(side, counts, corner, taps[7] * corner.vdd)
             crossover, _ = phase_margin(point, mim_farad(getattr(counts, f"cc_{side}"), corner),
                                         getattr(counts, f"rz_{side}") * unit_ohm(corner))
-            share = (point["source_gm"] + point["mirror_gm"]) / point["gm1"] if side == "p" \
-                else point["mirror_gm"] / point["gm1"]
-            value = noise_vrms(point, crossover, tap_resistance(taps[7], string_units * unit_ohm(corner)),
-                               corner, share)
+            value = noise_vrms(noise_parts(side, point), crossover,
+                               tap_resistance(taps[7], string_units * unit_ohm(corner)), corner)
             found.append((value * 1e6, corner.name))
         worst = pick(found, "max")
-        rows.append((f"noise_vref{side} (thermal)", worst[0], NOISE_LIMIT * 1e6, "max", worst[1], "uV"))
+        rows.append((f"noise_vref{side}", worst[0], NOISE_LIMIT * 1e6, "max", worst[1], "uV"))
 
     # power-down current
     worst = pick([(powerdown_current(counts, corner) * 1e9, corner.name) for corner in locked_corners], "max")
@@ -993,7 +1009,7 @@ def miller_half_margin(counts, side):
 KINDS = {"phase_margin_vrefp": "binding", "phase_margin_vrefn": "binding", "settling_vrefp": "binding",
          "settling_vrefn": "binding", "supply_current": "binding", "gain (systematic)": "binding",
          "gain nominal": "binding", "gain Monte Carlo (|mean| + 3 sigma)": "binding",
-         "noise_vrefp (thermal)": "stretch", "noise_vrefn (thermal)": "stretch",
+         "noise_vrefp": "stretch", "noise_vrefn": "stretch",
          "powerdown_current": "stretch", "area": "binding"}
 START_INJECTION = 10.0
 START_RESET = 2.0

@@ -121,6 +121,7 @@ the schematics and layout generators of the reference read.
 | `python -m moonlit.vref.ladder` | recomputes the paper's ladder and prints the chosen string, its quantisation error, catch margin and hand mismatch |
 | `python -m moonlit.vref.sizing` (`make sizes`) | sizes the bias, both buffers and the string's switches, prints the margin table and writes build/sizes/vref.toml, or refuses where a prediction misses |
 | `python -m moonlit.vref.mostables` | sweeps the design's nfet_01v8 and pfet_01v8 types with ngspice into moonlit/vref/data, the tables that the sizing reads |
+| `python -m moonlit.vref.mosnoise` | runs ngspice's .noise on the buffers' pair and load types into moonlit/vref/data/noise_01v8.csv |
 | `python -m moonlit.vref.paper SOURCE` | cuts Tables 1 to 3 out of the paper's text into moonlit/vref/data/paper_tables.csv |
 | `python doc/vref_tables.py` | writes the tables of doc/vref_design.rst from a clean checkout |
 
