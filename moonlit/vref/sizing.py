@@ -482,8 +482,7 @@ def buffer_p_point(counts, corner, vin):
             "node_d": node_d, "poles": poles, "doublet": doublet, "drains": drains, "points": points,
             "input_cap": points["input"]["cgg"] / 2, "nodes": {"fold": fold, "source": source, "bottom": bottom,
                                                                "mirror_gate": mirror_gate, "gate2": gate2,
-                                                               "vbp": vbp, "vcp": vcp, "vcn": vcn, "vbn": vbn},
-            "source_gm": points["source"]["gm"], "mirror_gm": points["mirror_n"]["gm"]}
+                                                               "vbp": vbp, "vcp": vcp, "vcn": vcn, "vbn": vbn}}
 
 
 def buffer_n_point(counts, corner, vin):
@@ -542,8 +541,7 @@ def buffer_n_point(counts, corner, vin):
             "node_d": node_d, "poles": {}, "doublet": mirror["gm"] / node_c, "drains": drains,
             "points": points, "input_cap": points["input"]["cgg"] / 2, "systematic": systematic,
             "nodes": {"source": source, "mirror_gate": mirror["vgs"], "gate2": gate2, "vsg_bias": vsg_bias,
-                      "vbn": vbn},
-            "mirror_gm": mirror["gm"]}
+                      "vbn": vbn}}
 
 
 # Loop, settling and noise
@@ -649,7 +647,8 @@ def choose_bias_units():
     return best[0]
 
 
-def choose_fingers(counts, corner, device_type, gate_voltage, vds, target):
+def choose_fingers(corner, device_type, gate_voltage, vds, target):
+    """Fingers of one type that carry `target` at the gate voltage of their mirror."""
     device = Device(device_type, 1)
     per_finger = with_gate(device, corner, gate_voltage, 0.0, vds)["id"]
     return max(1, round(target / per_finger))
@@ -671,10 +670,11 @@ def choose_switches(string_units):
 
 
 def design():
-    """Chooses every count, and returns the counts with the figures of every corner."""
+    """Chooses every count of the sizes, in the order that each depends on the last."""
     string_units = sum(segments())
     typical = corners()[0]
     bias_units = choose_bias_units()
+    # starting counts, each chosen below
     counts = Counts(bias_units, 10, 6, 10, 6, 10, 10, 10, 1, 1)
     counts.__dict__.update(choose_switches(string_units))
 
@@ -682,10 +682,10 @@ def design():
     # mirror's current density, which sets its systematic offset
     point_p = buffer_p_point(counts, typical, TAP_P[0] * typical.vdd)
     vin_n = TAP_N[0] * typical.vdd
-    counts.sink_p = choose_fingers(counts, typical, "ncascode", point_p["nodes"]["vbn"], TAP_P[0] * typical.vdd,
+    counts.sink_p = choose_fingers(typical, "ncascode", point_p["nodes"]["vbn"], TAP_P[0] * typical.vdd,
                                    STAGE2_TARGET)
     point_n = buffer_n_point(counts, typical, vin_n)
-    counts.load_n = choose_fingers(counts, typical, "pcascode", point_n["nodes"]["vsg_bias"],
+    counts.load_n = choose_fingers(typical, "pcascode", point_n["nodes"]["vsg_bias"],
                                    typical.vdd - vin_n, STAGE2_TARGET)
     best = None
     for fingers in range(2, 64):
