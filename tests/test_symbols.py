@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from moonlit import build
+from moonlit.vref import xschem_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
@@ -31,14 +32,20 @@ STANDS_FOR = [
     ("res_string_8.sym", "res_string_8_l5p8"),
     ("res_string_16.sym", "res_string_16_l2p9"),
     ("tgate.sym", "tgate_mux"),
+    ("diff_pair.sym", "vref_buffer_p_input"), ("diff_pair.sym", "vref_buffer_n_input"),
+    ("mirror_1out.sym", "vref_buffer_n_nmirror"), ("mirror_1out.sym", "vref_buffer_n_pmirror"),
+    ("mirror_3out.sym", "vref_buffer_p_nmirror"), ("mirror_3out.sym", "vref_buffer_p_pmirror"),
+    ("res_ends.sym", "vref_bias_resistor"), ("res_ends.sym", "vref_buffer_p_rz"), ("res_ends.sym", "vref_buffer_n_rz"),
+    ("mim_1cap.sym", "vref_buffer_p_cc"),
+    ("tgate.sym", "vref_mux_tgate"),
 ]
 # The pair and mirror symbols serve an nfet and a pfet cell and call the body pin body.
-SHARED = {"diff_pair.sym", "mirror_1out.sym", "mirror_2out.sym"}
+SHARED = {"diff_pair.sym", "mirror_1out.sym", "mirror_2out.sym", "mirror_3out.sym"}
 
 
 @pytest.fixture(scope="module")
 def cells():
-    return {cell.name: cell for cell in build.cells()}
+    return {cell.name: cell for cell in build.cells() + xschem_sizes.cells()}
 
 
 @pytest.fixture(scope="module")
@@ -53,7 +60,8 @@ def format_pins(text):
 
 
 def test_every_primitive_symbol_comes_from_the_script():
-    committed = {path.name for path in FOLDER.glob("*.sym")} - {"group.sym"}
+    # the blocks of the reference have symbols of their own schematics
+    committed = {path.name for path in FOLDER.glob("*.sym") if not path.name.startswith("vref_")} - {"group.sym"}
     assert committed == set(symbols.LAYOUTS)
     assert {name for name, _ in STANDS_FOR} == set(symbols.LAYOUTS)
 

@@ -191,6 +191,8 @@ def small_blocks():
         "buffer_p": {"input": sizes.group("diff_pair", ["input", "input"], kind="nfet", w=4.0, l=1.0, units=2,
                                           fingers=4, pattern="AB/BA", dummies=2)},
         "buffer_n": {"cc": sizes.group("mim_array", w=10.0, l=10.0, counts=[5], dummies=0)},
+        "mux": {"tgate": sizes.group("tgate", wn=1.0, wp=2.0, l=0.15, fingers_n=1, fingers_p=2)},
+        "decoder": {"nor_p": sizes.group("pfet", ["nor_p"], w=2.0, l=0.5, fingers=1)},
     }
 
 

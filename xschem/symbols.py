@@ -17,6 +17,7 @@ FOLDER = Path(__file__).resolve().parent
 sys.path.insert(0, str(FOLDER.parent))
 
 from moonlit import build  # noqa: E402
+from moonlit.vref import xschem_sizes  # noqa: E402
 
 SIDES = ("top", "bottom", "left", "right")
 DIRECTIONS = ("in", "out", "inout")
@@ -37,12 +38,12 @@ def string_pins(units):
 # are wired to these ends, so a moved pin leaves a bench open or connects it elsewhere.
 LAYOUTS = {
     "diff_pair.sym": {
-        "cells": ["npair_w4_l0p5", "ppair_w4_l0p5"], "rename": BODY, "box": (-40, -40, 40, 40),
+        "cells": ["npair_w4_l0p5", "ppair_w4_l0p5", "vref_buffer_p_input", "vref_buffer_n_input"], "rename": BODY, "box": (-40, -40, 40, 40),
         "pins": {"d1": ("top", -20), "d2": ("top", 20), "g1": ("left", 0, "in"), "g2": ("right", 0, "in"),
                  "s": ("bottom", -20), "body": ("bottom", 20)},
     },
     "mirror_1out.sym": {
-        "cells": ["nmirror_w2_l1_1to1", "pmirror_w2_l1_1to1"], "rename": BODY, "box": (-40, -40, 40, 40),
+        "cells": ["nmirror_w2_l1_1to1", "pmirror_w2_l1_1to1", "vref_buffer_n_nmirror", "vref_buffer_n_pmirror"], "rename": BODY, "box": (-40, -40, 40, 40),
         "pins": {"d0": ("top", -20), "d1": ("top", 20), "s": ("bottom", -20), "body": ("bottom", 20)},
     },
     "mirror_2out.sym": {
@@ -50,8 +51,17 @@ LAYOUTS = {
         "pins": {"d0": ("top", -40), "d1": ("top", 0), "d2": ("top", 40), "s": ("bottom", -20),
                  "body": ("bottom", 20)},
     },
+    "mirror_3out.sym": {
+        "cells": ["vref_buffer_p_nmirror", "vref_buffer_p_pmirror"], "rename": BODY, "box": (-80, -40, 80, 40),
+        "pins": {"d0": ("top", -60), "d1": ("top", -20), "d2": ("top", 20), "d3": ("top", 60),
+                 "s": ("bottom", -20), "body": ("bottom", 20)},
+    },
+    "res_ends.sym": {
+        "cells": ["vref_bias_resistor", "vref_buffer_p_rz", "vref_buffer_n_rz"], "box": (-30, -60, 30, 60),
+        "pins": {"top": ("top", 0), "bottom": ("bottom", 0), "VSS": ("right", 0)},
+    },
     "mim_1cap.sym": {
-        "cells": ["mim_miller_w15p7_c4"], "box": (-70, -40, 70, 40),
+        "cells": ["mim_miller_w15p7_c4", "vref_buffer_p_cc"], "box": (-70, -40, 70, 40),
         "pins": {"top1": ("top", 0), "bot": ("bottom", -20), "VSS": ("bottom", 20)},
     },
     "mim_2cap.sym": {
@@ -71,7 +81,7 @@ LAYOUTS = {
         "cells": ["res_string_16_l2p9"], "box": (-40, -180, 40, 180), "pins": string_pins(16),
     },
     "tgate.sym": {
-        "cells": ["tgate_mux"], "box": (-40, -40, 40, 40),
+        "cells": ["tgate_mux", "vref_mux_tgate"], "box": (-40, -40, 40, 40),
         "pins": {"in": ("left", 0), "out": ("right", 0), "en": ("top", -20, "in"), "en_b": ("bottom", -20, "in"),
                  "VDD": ("top", 20), "VSS": ("bottom", 20)},
     },
@@ -157,7 +167,8 @@ def symbol(name, cells, layout):
 def symbols(layouts=None, built=None):
     """Every symbol's name and text, each from the cells that moonlit.build makes."""
     layouts = LAYOUTS if layouts is None else layouts
-    built = {cell.name: cell for cell in build.cells()} if built is None else built
+    if built is None:
+        built = {cell.name: cell for cell in build.cells() + xschem_sizes.cells()}
     texts = {}
     for name, layout in layouts.items():
         missing = [cell for cell in layout["cells"] if cell not in built]

@@ -190,3 +190,21 @@ def block(name, counts):
 def devices(name, counts):
     """{device name: Device} of a block's MOS groups at `counts`, each group drawn."""
     return _mos_groups(name, _mos_counts(name, counts))[1]
+
+
+# Multiplexers and decoder: fixed sizes that the sizing passes through. The gate's pfet
+# is four times the nfet, because at code 7 and 1.62 V the p tap sits at 0.61 VDD, where
+# the pfet alone conducts; 4 um keeps Ron near 160 kohm at sf and -40 C, where 1 um gives
+# 515 kohm. The decoder's channels are 0.5 um long to keep its leakage out of the
+# power-down current.
+def mux_groups():
+    return {"tgate": sizes.group("tgate", wn=1.0, wp=2.0, l=0.15, fingers_n=1, fingers_p=2)}
+
+
+def decoder_groups():
+    return {
+        "inverter_n": sizes.group("nfet", ["inverter_n"], w=0.5, l=0.5, fingers=1),
+        "inverter_p": sizes.group("pfet", ["inverter_p"], w=1.0, l=0.5, fingers=1),
+        "nor_n": sizes.group("nfet", ["nor_n"], w=0.5, l=0.5, fingers=1),
+        "nor_p": sizes.group("pfet", ["nor_p"], w=2.0, l=0.5, fingers=1),
+    }

@@ -19,8 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "sizes" / "vref.toml"
 MOS_GENERATORS = ("nfet", "pfet", "diff_pair", "mirror")
-GENERATORS = MOS_GENERATORS + ("resistor_array", "mim_array")
-BLOCKS = ("ladder", "bias", "buffer_p", "buffer_n")
+GENERATORS = MOS_GENERATORS + ("resistor_array", "mim_array", "tgate")
+BLOCKS = ("ladder", "bias", "buffer_p", "buffer_n", "mux", "decoder")
 # The greatest factor by which a group is scaled to find counts that its generator draws
 LARGEST_SCALE = 4
 # Units a side of a pair that `drawable` tries, fewest first
@@ -33,6 +33,7 @@ ARGUMENTS = {
     "mirror": ("kind", "w", "l", "ratios", "fingers", "pattern", "dummies"),
     "resistor_array": ("units", "width", "length", "dummies", "connection"),
     "mim_array": ("w", "l", "counts", "dummies"),
+    "tgate": ("wn", "wp", "l", "fingers_n", "fingers_p"),
 }
 
 
@@ -99,6 +100,9 @@ def _generator(name):
     if name == "mim_array":
         from moonlit.primitives.mim_array import mim_array
         return mim_array
+    if name == "tgate":
+        from moonlit.primitives.tgate import tgate
+        return tgate
     raise ValueError(f"generator must be one of {', '.join(GENERATORS)}, not {name!r}")
 
 

@@ -169,6 +169,8 @@ def blocks_of(counts):
         groups, _ = blocks.block(name, counts)
         result[name] = {"hold_series": blocks.HOLD_SERIES} if name == "bias" else {}
         result[name].update(groups)
+    result["mux"] = {key: sizes.checked(entry, f"mux {key}") for key, entry in blocks.mux_groups().items()}
+    result["decoder"] = {key: sizes.checked(entry, f"decoder {key}") for key, entry in blocks.decoder_groups().items()}
     return result
 
 
