@@ -189,7 +189,9 @@ def test_an_unreadable_element_is_an_error(line, says):
     (".subckt cell a b\nr1 a b 1k\n", ".subckt cell without an .ends"),
     (".ends\n", ".ends without a .subckt"),
     (".subckt cell a b\nr1 a b 1k\n.ends other\n", "does not close .subckt cell"),
-    (".include cells.spice\n", "does not read .include"),
+    (".include cells.spice\n", "no included file"),
+    (".include\n", "cannot parse"),
+    ("**.subckt top a\n**.subckt top b\n", "a second commented .subckt line"),
     (".global vdd\n", "does not read .global"),
     ("* probes:\n", "a probe line that names no net"),
     ("* probes: a a\n", "probe a is listed twice"),
@@ -251,3 +253,50 @@ def test_netlisting_without_the_venv_fails(tmp_path):
     assert result.returncode != 0
     assert f"no {tmp_path}/.venv/bin/python" in result.stderr and "run make first" in result.stderr
     assert not deck.exists()
+
+
+# An included file is read in where it stands: its subcircuits' ports count for the calls,
+# its own open pins are the generated cells' and are not judged, and an element at its top
+# level is refused, because the deck's nets would then depend on it.
+def included_deck(tmp_path, included, calls="xcell a b cell\n"):
+    (tmp_path / "cells.spice").write_text(included)
+    deck = tmp_path / "bench.spice"
+    deck.write_text(f"* title\nvin a 0 1\nrback b 0 1k\n{calls}.include cells.spice\n")
+    return deck
+
+
+def test_an_included_cell_with_an_open_pin_is_not_judged(tmp_path):
+    deck = included_deck(tmp_path, "* cells\n.subckt cell p q unused\nr1 p q 1k\n.ends\n",
+                         calls="xcell a b c cell\n* probes: c\n")
+    problems, _, _ = benchnets.check(benchnets.read(deck)[0])
+    assert problems == []
+
+
+def test_a_call_against_an_included_cell_is_counted(tmp_path):
+    deck = included_deck(tmp_path, "* cells\n.subckt cell p q r\nr1 p q 1k\nr2 q r 1k\n.ends\n")
+    with pytest.raises(NetError, match="gives 2 nodes to cell, which has 3 ports"):
+        benchnets.read(deck)
+
+
+def test_an_element_at_the_top_of_an_included_file_is_refused(tmp_path):
+    deck = included_deck(tmp_path, "* cells\nrstray a 0 1meg\n")
+    with pytest.raises(NetError, match="an element at the top of an included file"):
+        benchnets.read(deck)
+
+
+def test_a_file_that_includes_itself_is_refused(tmp_path):
+    deck = included_deck(tmp_path, "* cells\n.include cells.spice\n")
+    with pytest.raises(NetError, match="includes itself"):
+        benchnets.read(deck)
+
+
+# A block netlisted on its own has its .subckt line commented out by xschem, and its pins
+# are the top level's ports, each one terminal, also where the line is continued.
+def test_the_commented_subckt_line_names_ports(tmp_path):
+    deck = tmp_path / "block.spice"
+    deck.write_text("** sch_path: block.sch\n**.subckt block in out\n*+ VSS\nr1 in out 1k\nr2 out VSS 1k\n")
+    problems, _, _ = benchnets.check(benchnets.read(deck)[0])
+    assert problems == []
+    deck.write_text("** sch_path: block.sch\n**.subckt block in out\nr1 in out 1k\nr2 out VSS 1k\n")
+    problems, _, _ = benchnets.check(benchnets.read(deck)[0])
+    assert any("net VSS" in problem for problem in problems)

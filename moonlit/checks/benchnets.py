@@ -23,6 +23,7 @@ PARAMETER = re.compile(r"[A-Za-z_][\w.]*=\S.*")
 POLY = re.compile(r"poly\(\s*([1-9]\d*)\s*\)", re.IGNORECASE)
 PROBES = re.compile(r"\*+\s*probes\s*:(.*)", re.IGNORECASE)
 SCHEMATIC = re.compile(r"\*+\s*sch_path:\s*(\S+)")
+TOP_SUBCIRCUIT = re.compile(r"\*\*(\.subckt\s+\S.*)", re.IGNORECASE)
 CLOSERS = {"{": "}", "(": ")", "'": "'", '"': '"'}
 FORMS = {"e": ("value", "vol"), "g": ("value", "cur")}
 
@@ -44,6 +45,7 @@ class Scope:
         self.terminals = {}
         self.spelling = {}
         self.probes = {}
+        self.judged = True
 
     def add(self, node, where):
         key = node.lower()
@@ -214,13 +216,16 @@ def element_nodes(words, where):
     raise NetError(f"{where}: element {name} is of a kind (letter {name[0]}) that the check does not read")
 
 
-def statements(text, path):
+def statements(text, path, title=True):
     """(line number, line) of every line after the title, continuation lines joined to their statement."""
     joined = []
     for number, line in enumerate(text.splitlines(), start=1):
-        if number == 1:
+        if number == 1 and title:
             continue
         stripped = line.strip()
+        if stripped.startswith("*+") and joined and TOP_SUBCIRCUIT.match(joined[-1][1].strip()):
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[2:])
+            continue
         # A continuation after a comment line is refused rather than guessed at.
         if stripped.startswith("+"):
             if not joined or joined[-1][1].lstrip().startswith("*"):
@@ -229,6 +234,30 @@ def statements(text, path):
         elif stripped:
             joined.append((number, line))
     return joined
+
+
+def expanded(path, text, parents=()):
+    """(file, line number, line, included) of every statement, with each .include read in
+    where it stands. An included file has no title line."""
+    for number, line in statements(text, path, title=not parents):
+        words = line.split()
+        if words[0].lower() not in (".include", ".inc"):
+            yield path, number, line, bool(parents)
+            continue
+        where = f"{path} line {number}"
+        if len(words) != 2:
+            raise NetError(f"{where}: cannot parse '{line.strip()}'")
+        name = Path(words[1].strip("'\""))
+        target = name if name.is_absolute() else path.parent / name
+        if not target.is_file():
+            raise NetError(f"{where}: no included file {target}")
+        if target.resolve() in [parent.resolve() for parent in (*parents, path)]:
+            raise NetError(f"{where}: {target} includes itself")
+        try:
+            included = target.read_text(encoding="utf-8")
+        except UnicodeDecodeError:
+            raise NetError(f"{target}: not a text file") from None
+        yield from expanded(target, included, (*parents, path))
 
 
 def read(path):
@@ -252,8 +281,8 @@ def read(path):
     calls = []
     elements = 0
     control_line = 0
-    for number, line in statements(text, path):
-        where = f"{path} line {number}"
+    for source, number, line, included in expanded(path, text):
+        where = f"{source} line {number}"
         stripped = line.strip()
         card = stripped.split()[0].lower()
 
@@ -270,6 +299,12 @@ def read(path):
         if card == ".endc":
             raise NetError(f"{where}: .endc without a .control")
 
+        # xschem comments out the .subckt line of a block netlisted on its own, whose
+        # pins are then the top level's ports
+        if not included and len(open_scopes) == 1 and TOP_SUBCIRCUIT.match(stripped):
+            add_top_ports(top, stripped, where, number)
+            continue
+
         # probe lines and comments
         if stripped.startswith("*"):
             listed = PROBES.fullmatch(stripped)
@@ -283,10 +318,11 @@ def read(path):
                 break
             if card == ".subckt":
                 open_scopes.append(open_subcircuit(stripped, where, number))
+                open_scopes[-1].judged = not included
                 scopes.append(open_scopes[-1])
             elif card == ".ends":
                 close_subcircuit(open_scopes, stripped, where)
-            elif card in (".global", ".include", ".inc", ".lib"):
+            elif card in (".global", ".lib"):
                 raise NetError(f"{where}: the check does not read {card}, so it cannot count the nets of this deck")
             continue
 
@@ -296,6 +332,9 @@ def read(path):
             continue
         if not ELEMENT.fullmatch(words[0]):
             raise NetError(f"{where}: cannot parse '{stripped}'")
+        if included and len(open_scopes) == 1:
+            raise NetError(f"{where}: an element at the top of an included file, whose nets the check "
+                           "does not count")
         nodes, subcircuit = element_nodes(words, where)
         for index, node in enumerate(nodes, start=1):
             open_scopes[-1].add(node, (words[0], index, number))
@@ -322,6 +361,15 @@ def read(path):
             raise NetError(f"{where}: {name} gives {count} nodes to {subcircuit}, which has "
                            f"{len(called.ports)} ports")
     return scopes, schematic
+
+
+def add_top_ports(top, stripped, where, number):
+    if top.ports:
+        raise NetError(f"{where}: a second commented .subckt line at the top level")
+    scope = open_subcircuit(TOP_SUBCIRCUIT.match(stripped).group(1), where, number)
+    top.ports = scope.ports
+    for port in scope.ports:
+        top.add(port, ("port", len(top.ports), number))
 
 
 def open_subcircuit(stripped, where, number):
@@ -374,7 +422,9 @@ def check(scopes):
     problems = []
     nets = 0
     probes = []
-    for scope in scopes:
+    # The subcircuits of an included file are generated cells, whose open pins are the
+    # layout's; only the deck's own scopes are judged.
+    for scope in (scope for scope in scopes if scope.judged):
         nets += len(scope.terminals)
         for key, places in scope.terminals.items():
             if len(places) == 1 and key not in scope.probes:
