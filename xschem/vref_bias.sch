@@ -7,8 +7,8 @@ E {}
 T {Beta-multiplier bias of the reference, with its start-up latch and power-down} -600 -760 0 0 0.5 0.5 {}
 T {core_p (d0, d1) and out_p (d2, d3) share one matched mirror; core_nk has eight times the fingers of core_n} -600 -710 0 0 0.3 0.3 {}
 T {and sits on the resistor, so the current is about n UT ln 8 / R a branch. st_b holds the latch released once the core runs.} -600 -680 0 0 0.3 0.3 {}
-C {ipin.sym} -600 -600 0 0 {name=p1 lab=ibias_p}
-C {ipin.sym} -600 -570 0 0 {name=p2 lab=ibias_n}
+C {opin.sym} -600 -600 0 0 {name=p1 lab=ibias_p}
+C {opin.sym} -600 -570 0 0 {name=p2 lab=ibias_n}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=pd}
 C {iopin.sym} -500 -600 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -500 -570 0 0 {name=p5 lab=VSS}
