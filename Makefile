@@ -2,12 +2,17 @@
 PYTHON_EXE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/vref.toml
 # One pytest worker a core that this process may use
 JOBS ?= $(shell nproc)
 BENCHES := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
+# The reference's blocks, each netlisted on its own for sign-off; the ladder's schematic is typed
+# from the sizes file, and every other reads its sizes from the parameter include.
+BLOCKS := vref vref_bias vref_buffer_p vref_buffer_n vref_ladder vref_decoder vref_mux8 vref_inv vref_nor4
+SCHEMATICS := $(patsubst %,build/xschem/%.spice,$(BLOCKS))
+INCLUDE := build/xschem/vref_sizes.spice
 
-.PHONY: all install build benches symbols sizes test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
+.PHONY: all install build benches schematics symbols sizes test pytest check-rings check-devices check-implants check-centroids signoff pending print-configs clean
 
 all: build
 
@@ -20,15 +25,31 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
 
-build: install benches
+build: install schematics benches
 	$(PYTHON) -m moonlit.build --out build
+
+# The reference's schematics and testbenches, all that a change of the sizes file moves.
+schematics: $(SCHEMATICS) $(INCLUDE) benches
+
+$(INCLUDE): sizes/vref.toml moonlit/vref/xschem_sizes.py moonlit/vref/sizes.py $(wildcard moonlit/primitives/*.py) \
+		| $(VENV)/installed
+	$(PYTHON) -m moonlit.vref.xschem_sizes --sizes sizes/vref.toml --out $@
+
+# The ladder's schematic is committed beside its script; a patched sizes file types it again.
+xschem/vref_ladder.sch: sizes/vref.toml xschem/ladder.py moonlit/vref/sizes.py moonlit/vref/flatsim.py \
+		| $(VENV)/installed
+	$(PYTHON) xschem/ladder.py --sizes sizes/vref.toml --out $@
+
+build/xschem/%.spice: xschem/%.sch xschem/vref_ladder.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym) \
+		xschemrc xschem/netlist.sh moonlit/checks/benchnets.py $(INCLUDE) | $(VENV)/installed
+	xschem/netlist.sh $< $@
 
 # Every testbench schematic netlisted by xschem in batch mode, the deck that signoff runs.
 benches: $(BENCHES)
 
 # netlist.sh checks every deck's nets with the venv's python, so the venv comes first.
-build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/*.sym) xschemrc xschem/netlist.sh \
-		moonlit/checks/benchnets.py | $(VENV)/installed
+build/benches/%.spice: xschem/benches/%.sch xschem/vref_ladder.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym) \
+		xschemrc xschem/netlist.sh moonlit/checks/benchnets.py $(INCLUDE) | $(VENV)/installed
 	xschem/netlist.sh $< $@
 
 # The primitive symbols written afresh from their cells' declared pins. The build never

@@ -24,6 +24,9 @@ PROBES = {
     "res_string": [f"t{tap}" for tap in range(1, 16)],
     "res_string_long": [f"t{tap}" for tap in range(1, 8)],
     "tgate": [],
+    "gain": [],
+    "supply": [],
+    "loop": [],
 }
 
 

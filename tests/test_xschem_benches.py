@@ -15,7 +15,11 @@ from moonlit import build
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = ROOT / "xschem" / "netlist.sh"
-SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
+EVERY_BENCH = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
+# The reference's own benches place its blocks, not the library's cells; tests/test_vref_schematic.py
+# holds them.
+REFERENCE = {"gain", "supply", "loop"}
+SCHEMATICS = [path for path in EVERY_BENCH if path.stem not in REFERENCE]
 
 # The devices under test of each bench, each placed exactly once.
 DEVICES = {
@@ -59,7 +63,7 @@ def decks(tmp_path_factory):
 
 def test_every_bench_is_known():
     assert SCHEMATICS, "no schematic in xschem/benches"
-    assert sorted(path.stem for path in SCHEMATICS) == sorted(DEVICES)
+    assert sorted(path.stem for path in EVERY_BENCH) == sorted([*DEVICES, *REFERENCE])
 
 
 @pytest.mark.parametrize("bench", sorted(DEVICES))
