@@ -254,3 +254,24 @@ def test_hand_loop_model_holds_within_two_degrees_at_a_hot_corner(tmp_path):
         hand_crossover, hand_phase = margins.margin_at(counts, side, corner.as_simulated(), 7)
         assert abs(hand_phase - phase) <= MODEL_TOLERANCE, (side, hand_phase, phase)
         assert hand_crossover == pytest.approx(crossover, rel=0.15)
+
+
+# The figures stay in force when only the multiplexer's or decoder's sizes change, which
+# the flat netlist stands in for, and fall when a table that it reads changes.
+SIZES_TEXT = "[ladder]\nsegments = [1, 2]\n\n[buffer_p]\nsink = 36\n\n[mux]\ntgate = 1\n\n[decoder]\nnor_p = 2\n"
+
+
+@pytest.mark.parametrize("changed, in_force", [
+    (SIZES_TEXT.replace("tgate = 1", "tgate = 2"), True),
+    (SIZES_TEXT.replace("nor_p = 2", "nor_p = 3"), True),
+    (SIZES_TEXT.split("\n[mux]")[0] + "\n", True),
+    (SIZES_TEXT.replace("sink = 36", "sink = 35"), False),
+    (SIZES_TEXT.replace("segments = [1, 2]", "segments = [2, 1]"), False),
+])
+def test_figures_follow_only_the_tables_that_the_flat_netlist_reads(tmp_path, changed, in_force):
+    flatsim.write_figures(tmp_path / "figures.csv", [], SIZES_TEXT, "abc1234")
+    if in_force:
+        flatsim.read_figures(tmp_path / "figures.csv", changed)
+    else:
+        with pytest.raises(RuntimeError, match="other sizes"):
+            flatsim.read_figures(tmp_path / "figures.csv", changed)

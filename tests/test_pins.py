@@ -21,7 +21,9 @@ NAMED = ["res_string", "res_string_long", "tgate"]
 DECKS = [ROOT / "build" / "benches" / f"{name}.spice" for name in NAMED] + sorted(
     path for path in (ROOT / "tests" / "cases").glob("*.spice")
     if path.name not in WRAPPERS and not path.name.startswith("nets_"))
-SCHEMATICS = sorted((ROOT / "xschem" / "benches").glob("*.sch"))
+# The reference's benches place its blocks; tests/test_vref_schematic.py holds their pins.
+SCHEMATICS = sorted(path for path in (ROOT / "xschem" / "benches").glob("*.sch")
+                    if path.stem not in ("gain", "supply", "loop"))
 
 # Pins that a deck ties to another net than its own name, by cell.
 TIED = {

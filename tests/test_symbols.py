@@ -61,7 +61,7 @@ def format_pins(text):
 
 def test_every_primitive_symbol_comes_from_the_script():
     # the blocks of the reference have symbols of their own schematics
-    committed = {path.name for path in FOLDER.glob("*.sym") if not path.name.startswith("vref_")} - {"group.sym"}
+    committed = {path.name for path in FOLDER.glob("*.sym") if not path.name.startswith("vref")} - {"group.sym"}
     assert committed == set(symbols.LAYOUTS)
     assert {name for name, _ in STANDS_FOR} == set(symbols.LAYOUTS)
 

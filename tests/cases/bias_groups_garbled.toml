@@ -13,3 +13,6 @@ core_nk = { generator = "nfet", w = 2.0, l = 4.0, fingers = 8.5, devices = ["cor
 
 [buffer_n]
 
+[mux]
+
+[decoder]

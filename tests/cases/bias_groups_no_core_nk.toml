@@ -12,3 +12,6 @@ core_n = { generator = "nfet", w = 2.0, l = 4.0, fingers = 1, devices = ["core_n
 
 [buffer_n]
 
+[mux]
+
+[decoder]

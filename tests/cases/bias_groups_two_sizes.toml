@@ -14,3 +14,6 @@ core_nk = { generator = "nfet", w = 2.0, l = 4.0, fingers = 8, devices = ["core_
 
 [buffer_n]
 
+[mux]
+
+[decoder]

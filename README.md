@@ -70,7 +70,7 @@ body length. The netlist gives each unit and each dummy the same name, w and l.
 On a fresh machine, from the top of a clone:
 
     make          # makes .venv, installs the package, builds build/gds and build/netlist
-    make test     # pytest, the layout checks, signoff run signoff/primitives.toml, then signoff/pending
+    make test     # pytest, the layout checks, signoff run on signoff/primitives.toml and signoff/vref.toml, then signoff/pending
 
 `make` builds a virtual environment in .venv from `$PYTHON_EXE` with
 `--system-site-packages`, so klayout.db stays importable, and installs numpy, scipy
@@ -131,6 +131,42 @@ example `mirror(kind="nfet", w=2.0, l=4.0, ratios=[5, 6, 2, 2], fingers=2, ...)`
 
 The build never writes sizes/vref.toml, and pytest fails while it differs from a fresh
 run of the design code, so a change of the design is committed with its sizes.
+
+## Schematics of the reference
+
+The reference is drawn in xschem from the committed sizes file, and `make schematics`
+(part of `make`) netlists each block on its own into build/xschem/NAME.spice, the
+schematic that `signoff run signoff/vref.toml` judges until the layout exists.
+
+| Block | Ports, in order |
+|---|---|
+| vref | b0, b1, b2, pd, vrefp, vrefn, VDD, VSS |
+| vref_ladder | p0 ... p7, n0 ... n7, pd, pd_b, VDD, VSS |
+| vref_decoder | b0, b1, b2, pd, sel0 ... sel7, sel0_b ... sel7_b, pd_b, VDD, VSS |
+| vref_mux8 | in0 ... in7, sel0 ... sel7, sel0_b ... sel7_b, out, VDD, VSS |
+| vref_bias | ibias_p, ibias_n, pd, VDD, VSS |
+| vref_buffer_p, vref_buffer_n | in, inn, out, ibias, pd, VDD, VSS |
+
+xschem/vref_ladder.sch is typed from the sizes file by `python xschem/ladder.py`, and
+`make` types it again when the sizes file changes. Every other schematic takes its
+sizes from build/xschem/vref_sizes.spice, which `python -m moonlit.vref.xschem_sizes`
+writes from the sizes file: a single MOS device has the parameters BLOCK_KEY_w (total
+width), BLOCK_KEY_l and BLOCK_KEY_nf, and each matched group is the subcircuit that the
+library's generator draws, named vref_BLOCK_KEY and placed with a primitive symbol of
+xschem/ (a resistor string is wrapped to its ends). A patch of the sizes file therefore
+changes every netlisted schematic, and pytest holds each device of the netlists to the
+file.
+
+The testbenches xschem/benches/supply.sch, gain.sch and loop.sch print the supply,
+gain and phase-margin figures of vref.limits.toml. Supply and loop write their raw
+results into the run folder, and `python -m moonlit.vref.benchfigures supply|loop`
+prints the figures after each run (the largest current of the eight codes, and each
+buffer's phase margin by Tian's probe, the smaller of codes 0 and 7). An operating
+point of the whole reference from zero takes about 900 iterations of gmin stepping, so
+each bench solves one first and takes its solution, with the decoder's logic levels
+at the code, as the nodesets of every later one, at reltol 1e-6.
+The tests run the benches at tt outside sign-off through moonlit/vref/benchrun.py, which
+puts the kit's models and the include around a deck.
 
 ## Tools
 
