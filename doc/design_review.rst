@@ -232,8 +232,10 @@ testbenches exist.
      - medium
      - vref_bias is a signed-off cell and drives ibias of the buffer cells in
        the loop, settle and startup testbenches.
-     - The loop testbench on the extracted buffer cells with the extracted
-       bias cell (step 8), not built yet. The sizing code solves the bias at
+     - The loop testbench (xschem/benches/loop.sch) takes ibias from the
+       schematic of vref_bias at every locked corner in ``signoff run
+       signoff/vref.toml`` (step 6b), and the same testbench on the extracted
+       buffer and bias cells (step 8) is not built yet. The sizing code solves the bias at
        every corner with the resistor's model-card temperature coefficients
        (1.79 times typical at ff, 105 C, res low), and tests/test_bias.py holds
        its current without them against a second simulation of the bias core
@@ -275,8 +277,9 @@ testbenches exist.
      - ``make sizes`` writes build/sizes/vref.toml, no rule of the build
        writes sizes/vref.toml, and tests/test_sizing.py holds the committed
        file equal to a fresh run of the design code and checks the Makefile
-       (step 6a). Both sizes-file faults caught on the schematic (step 6b) and
-       on the layout (step 9), not built yet.
+       (step 6a). Both sizes-file faults are ``[[fault]]`` entries of
+       signoff/vref.toml, built by ``make schematics`` in the fault's copy and
+       caught on the schematic (step 6b). On the layout (step 9), not built yet.
    * - L6. Drawn schematics would not follow the sizes file
      - With Cc typed into the buffer schematic, miller_half.patch leaves the
        netlisted vref_buffer_p at about 2.0 pF and the phase margin at about
@@ -284,8 +287,12 @@ testbenches exist.
      - high
      - ``make`` writes a parameter include from the sizes file, and every
        schematic other than the generated ladder takes its sizes from it.
-     - The miller_half fault on the schematic (step 6b) and a test of the
-       evaluated netlist against the sizes file, not built yet.
+     - tests/test_vref_schematic.py evaluates every device of the netlisted
+       schematics with the include's parameters and holds it to its group of the
+       sizes file, with every group drawn as often as the design has it; a
+       changed size, a device of no group and a group left out must fail. The
+       miller_half ``[[fault]]`` (Cc of vref_buffer_p halved in the sizes file)
+       must fail phase_margin_vrefp on the schematic (step 6b).
    * - L7. A bias that never restarts after pd is invisible
      - Under pd nothing drives the outputs, which hold their value on 10 pF
        (0.4 mV of droop in 50 us at ff, 105 C). If start-up fails after a
@@ -317,8 +324,12 @@ testbenches exist.
      - high
      - Eight NOR4 gates of pd and the address lines, an inverter after each
        for sel_b, and one inverter for pd_b.
-     - The decoder testbench, all eight codes with pd low and high at every
-       locked corner, own row of wrong selects at 0 (step 7b), not built yet.
+     - The decoder schematic (xschem/vref_decoder.sch) is drawn with the NOR4
+       gates, and tests/test_decoder_schematic.py runs all eight codes with pd
+       low and high at tt, with a planted swap of two address lines
+       (tests/faults/decoder_address_swapped.patch) that must fail (step 6b).
+       The decoder testbench at every locked corner, own row of wrong selects
+       at 0 (step 7b), not built yet.
    * - L11. The multiplexer's drive is weakest at the bottom of the p range
      - Code 7 at 1.62 V puts the tap at 0.99 V. The pfet has 0.99 V of Vsg
        with 0.63 V of back bias and the nfet 0.63 V of Vgs, so Ron of a
@@ -395,7 +406,10 @@ testbenches exist.
      - tests/test_groups.py builds every group of the sizes with its generator
        and compares W, L and fingers of each drawn device with the sizing's
        device. A group that no scale can draw is refused with the generator's
-       own message.
+       own message. The schematics place each matched group as one instance of
+       its primitive's symbol, whose subcircuit the generator draws from the
+       sizes file (build/xschem/vref_sizes.spice), and
+       tests/test_vref_schematic.py holds every schematic device to the file.
    * - L17. The hand loop model reads the hot corners high
      - The review's second simulation of the earlier sizes gave up to 8 deg
        less than the margin table at the hot corners. Our own flat netlist of
@@ -412,8 +426,13 @@ testbenches exist.
        model (60 deg and the model's tolerance) at every corner and crossing.
      - tests/test_flatsim.py compares the hand margin with the flat netlist at
        ff_105C_1v98_rclow, code 7, within 2 deg, and checks Tian's probe
-       against the hand calculation of a simple loop. The loop bench on the schematic and on
-       the extracted cells, not built yet (steps 6b, 8b and 8c).
+       against the hand calculation of a simple loop. The loop bench on the
+       schematic judges both phase-margin rows at every locked corner (65.0 deg
+       for vrefp at ff_n40C_1v98_rclow and 65.4 deg for vrefn at
+       sf_105C_1v98_rclow in ``signoff run signoff/vref.toml`` on the schematics of a17e6bd), and
+       tests/test_vref_schematic.py holds it at tt within 0.5 deg of a loop
+       broken by a large inductor and capacitor and within 2 deg of the hand
+       model (step 6b). On the extracted cells, not built yet (steps 8b and 8c).
    * - L18. Mirror groups with an odd finger count, or two lengths, pass the count rule
      - The vrefp nfet group (5, 6, 2 and 2 fingers of 2/4 um) has one odd count
        but no mirror call draws it, and the 2/1 um sink cannot share a cell
