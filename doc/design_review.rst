@@ -4,10 +4,10 @@ Design review
 The reference divides VDD with one res_xhigh_po ladder tapped symmetrically
 about VDD/2, selects a tap pair for the gain code with two 8:1 transmission
 gate multiplexers, and drives vrefp and vrefn into 10 pF with two two-stage
-Miller buffers. Its bias is a beta multiplier on the same resistor units, and
-one pd input turns the string, bias and buffers off. The primitives of the
-library (resistor arrays, MOS devices, the transmission gate, guard rings)
-are its building blocks.
+Miller buffers. Its bias is a beta multiplier on the same resistor units. One
+pd input turns off the string, the bias and the buffers' first stages, but not
+the output stages. The primitives of the library (resistor arrays, MOS
+devices, the transmission gate, guard rings) are its building blocks.
 
 The plan's design review, made before any design work, records seven faults
 (findings R1 to R7), and the plan now carries a fix for each. The table gives the case that fails without the fix, the fix and the
@@ -299,7 +299,9 @@ testbenches exist.
        release, both outputs still read within 1 mV and startup_pd passes.
      - high
      - pd also pulls each buffer's output to a rail, and a planted patch
-       that disables the start-up branch must fail the start-up rows.
+       that disables the start-up branch must fail the start-up rows. The
+       outputs are not pulled to the rails today, because each output
+       stage's gate floats under pd and the stage stays on.
      - startup_off.patch (step 6b on the schematic, step 9 on the layout),
        not built yet.
    * - L8. The start-up rows compared against ideal code values

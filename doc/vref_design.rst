@@ -5,8 +5,9 @@ The reference divides VDD with one string of identical res_xhigh_po units, tappe
 symmetrically about VDD/2. For gain code k, tap p(k) drives the vrefp buffer and its
 mirror image n(k) the vrefn buffer, so Vdiff(k) = VDD D(k)/N, where D(k) units lie
 between the two taps of a string of N. Only ratios of identical units set the gain. A
-beta-multiplier bias on the same units feeds both two-stage Miller buffers, and one pd
-input turns the string, the bias and the buffers off.
+beta-multiplier bias on the same units feeds both two-stage Miller buffers. One pd input
+turns off the string, the bias and the buffers' first stages, but the output stages stay
+on, so the power-down row fails on the schematic.
 
 Every size of the reference comes from the design code in moonlit/vref. ladder.py
 chooses the unit counts of the string. sizing.py chooses the counts of the bias, both
@@ -251,6 +252,10 @@ What the prediction leaves out:
   high for its white part.
 - The decoder leaks its budget of 0.05 uA in the supply figure, and 20 off gates of
   0.5/1 um devices in the power-down figure, until step 7b draws it.
+- The power-down figure counts only devices that are off, and leaves out the buffers'
+  output stages, which stay on under pd.
+- The gain Monte Carlo is predicted at tt, 27 C and 1.8 V only. On the schematic,
+  gain_k7_mc fails at -40 C and 1.62 V at ss, sf and fs.
 - The area is a coarse sum of device, resistor and capacitor areas with rings, times 1.5.
 - The settling model reads the flat netlist's vrefp settling about a quarter short at the
   slow corners, because it leaves out the overshoot after the slew.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Programmable reference: the ladder, the decoder, two 8:1 multiplexers, the bias and two unity-gain buffers} -800 -900 0 0 0.5 0.5 {}
-T {The code b2 b1 b0 selects tap p(k) for vrefp and its mirror image n(k) for vrefn. pd turns the string, bias and buffers off.} -800 -850 0 0 0.3 0.3 {}
+T {The code b2 b1 b0 selects tap p(k) for vrefp and its mirror image n(k) for vrefn. pd turns off the string, the bias and the buffers' first stages. The output stages stay on.} -800 -850 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -780 0 0 {name=p1 lab=b0}
 C {ipin.sym} -800 -750 0 0 {name=p2 lab=b1}
 C {ipin.sym} -800 -720 0 0 {name=p3 lab=b2}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vrefn buffer: pfet pair in its own well on its source, nfet mirror load, nfet second stage on a pfet load} -600 -760 0 0 0.5 0.5 {}
-T {Rz from the stage gate d1, then Cc to out. pd pulls ibias to VSS, vbp to VDD and out to VDD.} -600 -710 0 0 0.3 0.3 {}
+T {Rz from the stage gate d1, then Cc to out. pd pulls ibias to VSS and vbp to VDD. Nothing sets d1 under pd, so the stage stays on against Mpd_out and out is not held at VDD.} -600 -710 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -640 0 0 {name=p1 lab=in}
 C {ipin.sym} -600 -610 0 0 {name=p2 lab=inn}
 C {opin.sym} -600 -580 0 0 {name=p3 lab=out}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vrefp buffer: nfet pair folded into pfet sources, wide-swing nfet cascode mirror, pfet second stage} -600 -760 0 0 0.5 0.5 {}
-T {Rz from the stage gate c1, then Cc to out. pd pulls ibias to VSS, vbp to VDD and out to VSS.} -600 -710 0 0 0.3 0.3 {}
+T {Rz from the stage gate c1, then Cc to out. pd pulls ibias to VSS and vbp to VDD. Nothing sets c1 under pd, so the stage stays on against Mpd_out and out is not held at VSS.} -600 -710 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -640 0 0 {name=p1 lab=in}
 C {ipin.sym} -600 -610 0 0 {name=p2 lab=inn}
 C {opin.sym} -600 -580 0 0 {name=p3 lab=out}
